@@ -1,0 +1,82 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import cdl, cells, generators, lef, rules, template, verilog
+
+ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError)
+
+
+def _cells(names):
+    return [cells.get(name) for name in (names or cells.names())]
+
+
+def draw(args):
+    table = rules.RuleTable.load()
+    row = template.build(table)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in _cells(args.cells):
+        schematic = cdl.load(cell.schematic)
+        canvas = generators.get(cell.name)(schematic, table, row)
+        canvas.write(out / f"{cell.name}.gds")
+        print(f"drew {cell.name}: {canvas.width / 1000:.2f} by {row.height / 1000:.2f} um")
+
+
+def abstract(args):
+    table = rules.RuleTable.load()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in _cells(args.cells):
+        lef.write(out / f"{cell.name}.lef", Path(args.gds) / f"{cell.name}.gds",
+                  cdl.load(cell.schematic), cell, table)
+        print(f"wrote {out / (cell.name + '.lef')}")
+
+
+def model(args):
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in _cells(args.cells):
+        verilog.write(out / f"{cell.name}.v", cell)
+        print(f"wrote {out / (cell.name + '.v')}")
+
+
+def check_rules(args):
+    problems = rules.check_table(rules.read_table(), rules.deck_values(), rules.deck_rules())
+    table = rules.RuleTable.load()
+    problems += template.disagreements(table, template.kit_reading(str(table.path)))
+    for line in problems:
+        print(line)
+    if problems:
+        print(f"{len(problems)} disagreements between the rule table and the kit")
+        return 1
+    print(f"the rule table agrees with the kit in {len(table.rules)} rules and {len(table.template)} template values")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="umpire-adders")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, out, help_text in [
+        ("draw", draw, "build/gds", "draw cells from their schematics"),
+        ("lef", abstract, "build/lef", "write LEF abstracts from the drawn cells"),
+        ("verilog", model, "build/verilog", "write Verilog models from the cells' functions"),
+    ]:
+        command = commands.add_parser(name, help=help_text)
+        command.add_argument("cells", nargs="*")
+        command.add_argument("--out", default=out)
+        if name == "lef":
+            command.add_argument("--gds", default="build/gds")
+        command.set_defaults(run=function)
+    command = commands.add_parser("rules", help="hold the rule table and row template to the kit")
+    command.set_defaults(run=check_rules)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except ERRORS as error:
+        print(f"umpire-adders: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

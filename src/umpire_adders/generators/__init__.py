@@ -1,0 +1,12 @@
+from ..cells import CellError
+from . import maj3_gla
+
+GENERATORS = {
+    "um_maj3_gla_1": maj3_gla.draw,
+}
+
+
+def get(name):
+    if name not in GENERATORS:
+        raise CellError(f"no generator draws {name}")
+    return GENERATORS[name]

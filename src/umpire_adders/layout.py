@@ -1,0 +1,427 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from . import cdl
+from .rules import RuleTable
+from . import template as row_template
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise LayoutError(f"empty box {self}")
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) // 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) // 2
+
+
+def around(x, y, width, height):
+    return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+
+
+class Canvas:
+    """One cell of the row template, drawn in integer nanometres."""
+
+    def __init__(self, name, table=None, template=None):
+        self.name = name
+        self.table = table or RuleTable.load()
+        self.t = template or row_template.build(self.table)
+        self.r = self.table.nm
+        self.cell = gdstk.Cell(name)
+        self.width = None
+        self.pins = {}
+        self.grid = self.table.grid_nm
+
+    def _um(self, value):
+        if value % self.grid:
+            raise LayoutError(f"{self.name}: {value} nm is off the {self.grid} nm grid")
+        return value / 1000
+
+    def box(self, layer, box):
+        number, datatype = self.table.layer(layer)
+        self.cell.add(gdstk.rectangle((self._um(box.x0), self._um(box.y0)),
+                                      (self._um(box.x1), self._um(box.y1)),
+                                      layer=number, datatype=datatype))
+        return box
+
+    def rect(self, layer, x0, y0, x1, y1):
+        return self.box(layer, Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def text(self, net, x, y):
+        number, texttype = self.table.layer("Metal1_text")
+        self.cell.add(gdstk.Label(net, (self._um(x), self._um(y)), layer=number, texttype=texttype))
+
+    def pin(self, net, box):
+        """A port: Metal1 with its pin shape and a label at its centre."""
+        self.box("Metal1", box)
+        self.box("Metal1_pin", box)
+        self.text(net, box.cx - box.cx % self.grid, box.cy - box.cy % self.grid)
+        self.pins.setdefault(net, []).append(box)
+        return box
+
+    def probe(self, net, box):
+        """A labelled inner net that the benches probe."""
+        self.box("Metal1", box)
+        self.text(net, box.cx - box.cx % self.grid, box.cy - box.cy % self.grid)
+
+    def m1(self, x0, y0, x1, y1):
+        return self.rect("Metal1", x0, y0, x1, y1)
+
+    def hwire(self, y, x0, x1, width=None):
+        width = width or self.r("metal1_width")
+        half = width // 2
+        return self.m1(min(x0, x1) - self.r("metal1_width") // 2, y - half,
+                       max(x0, x1) + self.r("metal1_width") // 2, y - half + width)
+
+    def vwire(self, x, y0, y1, width=None):
+        width = width or self.r("metal1_width")
+        half = width // 2
+        return self.m1(x - half, min(y0, y1), x - half + width, max(y0, y1))
+
+    def pin_pad(self, net, x, y, width=None, height=None):
+        """A pin over the track crossing (x, y), with room for a Via1 landing in either direction."""
+        if x % self.t.pitch_x or y % self.t.pitch_y:
+            raise LayoutError(f"{self.name}: pin {net} at ({x}, {y}) is off the pin grid")
+        landing = self.r("via1_size") + 2 * self.r("via1_metal1_endcap")
+        width = width or landing
+        height = height or landing
+        return self.pin(net, around(x, y, width, height))
+
+    def pad_width_for_area(self):
+        """Width of a lone pin pad, one landing high, that meets the Metal1 area rule."""
+        landing = self.r("via1_size") + 2 * self.r("via1_metal1_endcap")
+        area = self.table.area_nm2("metal1_area")
+        step = 2 * self.grid
+        return max(landing, -(-area // (landing * step)) * step)
+
+    def frame(self, content_width):
+        """Rails, taps, wells, implants and the boundary, for a cell at least content_width wide."""
+        t, r = self.t, self.r
+        width = -(-content_width // t.site) * t.site
+        self.width = width
+        top = t.height
+        self.pin("VSS", Box(0, -t.rail_half, width, t.rail_half))
+        self.pin("VDD", Box(0, top - t.rail_half, width, top + t.rail_half))
+        self.rect("Activ", 0, -t.tap_half, width, t.tap_half)
+        self.rect("Activ", 0, top - t.tap_half, width, top + t.tap_half)
+        size = r("cont_size")
+        for x in range(t.tap_cont_offset, width - size + 1, t.site):
+            self.rect("Cont", x, -size // 2, x + size, size // 2)
+            self.rect("Cont", x, top - size // 2, x + size, top + size // 2)
+        self.rect("pSD", -t.psd_side, -t.tap_psd_half, width + t.psd_side, t.tap_psd_half)
+        self.rect("pSD", -t.psd_side, t.psd_pmos_bottom, width + t.psd_side, t.psd_pmos_top)
+        self.rect("NWell", -t.nwell_side, t.nwell_bottom, width + t.nwell_side, t.nwell_top)
+        self.rect("prBoundary", 0, 0, width, top)
+        return width
+
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=self.grid * 1e-9 / 5)
+        library.add(self.cell)
+        library.write_gds(str(path))
+
+
+@dataclass(frozen=True)
+class D:
+    """A diffusion column: the net of its NMOS and PMOS diffusion, None where there is none.
+    A limit keeps the contacts of a row at or below (NMOS) or at or above (PMOS) that height."""
+
+    n: str | None
+    p: str | None
+    n_limit: int | None = None
+    p_limit: int | None = None
+
+
+@dataclass(frozen=True)
+class G:
+    """A gate column: the schematic's NMOS and PMOS device names, None where there is none."""
+
+    n: str | None
+    p: str | None
+
+
+BREAK = "break"
+ROWS = ("n", "p")
+
+
+class Stack:
+    """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given."""
+
+    def __init__(self, canvas, schematic, slots, left=None):
+        self.c = canvas
+        self.s = schematic
+        self.slots = list(slots)
+        self.used = set()
+        self._validate()
+        self.x = self._place(left)
+        self.strips = {}
+        self.polys = {}
+
+    # checks against the schematic
+
+    def devices(self, index):
+        slot = self.slots[index]
+        return {row: self.s.device(getattr(slot, row)) if getattr(slot, row) else None for row in ROWS}
+
+    def gate_net(self, index):
+        nets = {d.gate for d in self.devices(index).values() if d}
+        return nets.pop()
+
+    def _neighbours(self, index):
+        left, right = self.slots[index - 1], self.slots[index + 1]
+        if not isinstance(left, D) or not isinstance(right, D):
+            raise LayoutError(f"{self.c.name}: gate column {index} needs a diffusion column on each side")
+        return left, right
+
+    def _validate(self):
+        if not self.slots or not isinstance(self.slots[0], D) or not isinstance(self.slots[-1], D):
+            raise LayoutError(f"{self.c.name}: a stack starts and ends with a diffusion column")
+        for index, slot in enumerate(self.slots):
+            if slot == BREAK:
+                if not isinstance(self.slots[index - 1], D) or not isinstance(self.slots[index + 1], D):
+                    raise LayoutError(f"{self.c.name}: a break stands between diffusion columns")
+                continue
+            if isinstance(slot, D):
+                continue
+            if not isinstance(slot, G):
+                raise LayoutError(f"{self.c.name}: cannot place {slot!r}")
+            devices = self.devices(index)
+            if not any(devices.values()):
+                raise LayoutError(f"{self.c.name}: gate column {index} has no device")
+            gates = {d.gate for d in devices.values() if d}
+            if len(gates) != 1:
+                raise LayoutError(f"{self.c.name}: gate column {index} joins gates {sorted(gates)}")
+            left, right = self._neighbours(index)
+            for row, device in devices.items():
+                if not device:
+                    continue
+                expected = "nmos" if row == "n" else "pmos"
+                supply = "VSS" if row == "n" else "VDD"
+                if device.kind != expected:
+                    raise LayoutError(f"{self.c.name}: {device.name} is not an {expected} device")
+                if device.bulk != supply:
+                    raise LayoutError(f"{self.c.name}: the bulk of {device.name} is {device.bulk}, not {supply}")
+                sides = {getattr(left, row), getattr(right, row)}
+                if sides != {device.drain, device.source}:
+                    raise LayoutError(f"{self.c.name}: {device.name} joins {device.drain} and {device.source}, "
+                                      f"but its columns hold {sorted(map(str, sides))}")
+                if device.name in self.used:
+                    raise LayoutError(f"{self.c.name}: {device.name} is placed twice")
+                self.used.add(device.name)
+
+    def missing(self):
+        return sorted(set(self.s.devices) - self.used)
+
+    # placement
+
+    def _contact_half(self):
+        r = self.c.r
+        return r("cont_size") // 2
+
+    def column_height(self, index, row):
+        """Height of the Activ of a contacted diffusion column: its widest neighbour, or one contact."""
+        widths = self._widths(index, row)
+        return max(widths + [self.contact_width()])
+
+    def _gate_space(self, gate, column, row):
+        """Centre of a contacted diffusion column to the edge of a gate beside it. A gate narrower
+        than the column's Activ keeps the poly spacing to that Activ, as a dogbone contact does."""
+        r = self.c.r
+        device = self.devices(gate)[row]
+        if getattr(self.slots[column], row) is None:
+            raise LayoutError(f"{self.c.name}: {device.name} has no contacted diffusion in column {column}")
+        if device.w_nm < self.column_height(column, row):
+            space = r("cont_activ_enclosure") + r("poly_activ_space")
+        else:
+            space = r("cont_gate_space")
+        return self._contact_half() + space
+
+    def contact_width(self):
+        r = self.c.r
+        return r("cont_size") + 2 * r("cont_activ_enclosure")
+
+    def _end(self):
+        r = self.c.r
+        return self._contact_half() + r("cont_activ_enclosure")
+
+    def _place(self, left):
+        r = self.c.r
+        x = [0] * len(self.slots)
+        x[0] = left if left is not None else self.edge_margin() + self._end()
+        for index in range(1, len(self.slots)):
+            before, slot = self.slots[index - 1], self.slots[index]
+            if slot == BREAK:
+                x[index] = x[index - 1] + self._end() + r("activ_space") // 2
+            elif before == BREAK:
+                x[index] = x[index - 1] + r("activ_space") - r("activ_space") // 2 + self._end()
+            elif isinstance(slot, G) or isinstance(before, G):
+                gate, column = (index, index - 1) if isinstance(slot, G) else (index - 1, index)
+                step = 0
+                for row, device in self.devices(gate).items():
+                    if device:
+                        step = max(step, self._gate_space(gate, column, row) + device.l_nm // 2)
+                x[index] = x[index - 1] + step
+            else:
+                raise LayoutError(f"{self.c.name}: two diffusion columns stand side by side at {index}")
+            grid = self.c.grid
+            x[index] = -(-x[index] // grid) * grid
+        return x
+
+    def edge_margin(self):
+        """Activ to the cell's side: half the Activ space to a neighbour, and room for the pSD
+        enclosure, since the cell's pSD stops a little past its side."""
+        r, t = self.c.r, self.c.t
+        return max(-(-r("activ_space") // 2), r("psd_pactiv_enclosure") - t.psd_side)
+
+    def right(self):
+        return self.x[-1] + self._end() + self.edge_margin()
+
+    # drawing
+
+    def _row_extent(self, row, width):
+        t = self.c.t
+        if row == "n":
+            return t.nmos_bottom, t.nmos_bottom + width
+        return t.pmos_top - width, t.pmos_top
+
+    def _check_width(self, device):
+        t = self.c.t
+        room = (t.nmos_top - t.nmos_bottom) if device.kind == "nmos" else (t.pmos_top - t.pmos_bottom)
+        if device.w_nm > room:
+            raise LayoutError(f"{self.c.name}: {device.name} is {device.w_nm} nm wide; the row holds {room} nm")
+        if device.l_nm < self.c.r("poly_width"):
+            raise LayoutError(f"{self.c.name}: {device.name} is shorter than the least gate length")
+
+    def draw(self):
+        c, r = self.c, self.c.r
+        for index, slot in enumerate(self.slots):
+            if isinstance(slot, G):
+                self._draw_gate(index)
+        for index, slot in enumerate(self.slots):
+            if isinstance(slot, D):
+                for row in ROWS:
+                    if getattr(slot, row):
+                        self._draw_contacts(index, row)
+
+    def _draw_gate(self, index):
+        c, r = self.c, self.c.r
+        left, right = index - 1, index + 1
+        xc = self.x[index]
+        extents = {}
+        for row, device in self.devices(index).items():
+            if not device:
+                continue
+            self._check_width(device)
+            y0, y1 = self._row_extent(row, device.w_nm)
+            x0 = self.x[left] - (self._end() if self._island_end(left) else 0)
+            x1 = self.x[right] + (self._end() if self._island_end(right) else 0)
+            c.rect("Activ", x0, y0, x1, y1)
+            half = device.l_nm // 2
+            c.rect("GatPoly", xc - half, y0 - r("poly_endcap"), xc - half + device.l_nm, y1 + r("poly_endcap"))
+            extents[row] = (y0, y1, device.l_nm)
+        if len(extents) == 2:
+            width = min(extents["n"][2], extents["p"][2])
+            c.rect("GatPoly", xc - width // 2, extents["n"][1], xc - width // 2 + width, extents["p"][0])
+        self.polys[index] = extents
+
+    def _island_end(self, index):
+        return index == 0 or index == len(self.slots) - 1 or self.slots[index - 1] == BREAK \
+            or self.slots[index + 1] == BREAK
+
+    def _widths(self, index, row):
+        widths = []
+        for neighbour in (index - 1, index + 1):
+            if 0 <= neighbour < len(self.slots) and isinstance(self.slots[neighbour], G):
+                device = self.devices(neighbour)[row]
+                if device:
+                    widths.append(device.w_nm)
+        return widths
+
+    def _draw_contacts(self, index, row):
+        c, r, t = self.c, self.c.r, self.c.t
+        slot = self.slots[index]
+        net = getattr(slot, row)
+        widths = self._widths(index, row)
+        if not widths:
+            raise LayoutError(f"{c.name}: diffusion column {index} has a {row} net but no device beside it")
+        size, space, enclosure = r("cont_size"), r("cont_space"), r("cont_activ_enclosure")
+        y0, y1 = self._row_extent(row, self.column_height(index, row))
+        c.rect("Activ", self.x[index] - self._end(), y0, self.x[index] + self._end(), y1)
+        low, high = y0 + enclosure, y1 - enclosure
+        limit = slot.n_limit if row == "n" else slot.p_limit
+        if limit is not None:
+            if row == "n":
+                high = min(high, limit)
+            else:
+                low = max(low, limit)
+        count = (high - low + space) // (size + space)
+        if count < 1:
+            raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
+        xc = self.x[index]
+        boxes = []
+        for k in range(count):
+            if row == "n":
+                b = low + k * (size + space)
+            else:
+                b = high - size - k * (size + space)
+            boxes.append(c.rect("Cont", xc - size // 2, b, xc - size // 2 + size, b + size))
+        endcap = r("metal1_cont_endcap")
+        side = r("metal1_cont_enclosure")
+        bottom = min(b.y0 for b in boxes) - endcap
+        top = max(b.y1 for b in boxes) + endcap
+        if net == "VSS" and row == "n":
+            bottom = 0
+        if net == "VDD" and row == "p":
+            top = t.height
+        width = max(size + 2 * side, r("metal1_width"))
+        self.strips[(index, row)] = c.m1(xc - width // 2, bottom, xc - width // 2 + width, top)
+
+    def strip(self, index, row):
+        return self.strips[(index, row)]
+
+    def gate_contact(self, index, y, dx=0, m1_width=None, m1_height=None):
+        """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1."""
+        c, r = self.c, self.c.r
+        xc = self.x[index] + dx
+        size = r("cont_size")
+        pad = size + 2 * r("cont_poly_enclosure")
+        c.box("GatPoly", around(xc, y, pad, pad))
+        if dx:
+            width = self._poly_width(index)
+            gate = self.x[index]
+            c.rect("GatPoly", min(gate - width // 2, xc), y - pad // 2, max(gate - width // 2 + width, xc), y - pad // 2 + pad)
+        c.box("Cont", around(xc, y, size, size))
+        width = m1_width or size + 2 * r("metal1_cont_enclosure")
+        height = m1_height or size + 2 * r("metal1_cont_endcap")
+        return c.box("Metal1", around(xc, y, width, height))
+
+    def clear_of_right(self, index):
+        """The least shift left that keeps a gate contact's Metal1 clear of a strip in the next column."""
+        r = self.c.r
+        half = max(r("cont_size") // 2 + r("metal1_cont_enclosure"), r("metal1_width") // 2)
+        limit = self.x[index + 1] - half - r("metal1_space") - half
+        return min(0, limit - self.x[index])
+
+    def _poly_width(self, index):
+        return min(e[2] for e in self.polys[index].values())
+
+    def poly_bridge(self, first, last, y):
+        """Poly joining two gate columns at height y, wide enough for a contact on it."""
+        c, r = self.c, self.c.r
+        pad = r("cont_size") + 2 * r("cont_poly_enclosure")
+        c.rect("GatPoly", self.x[first], y - pad // 2, self.x[last], y - pad // 2 + pad)

@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from . import cdl
+from .cells import SUPPLIES
+from .rules import RuleTable
+
+GENERATOR = "umpire_adders.lef"
+ROUTING_LAYERS = ("Metal1", "Metal2")
+
+
+class LefError(Exception):
+    pass
+
+
+def _um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def read_cell(path, name):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {path}: {error}") from None
+    if not layout.has_cell(name):
+        raise LefError(f"{path} has no cell {name}")
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise LefError(f"{path} has a database unit of {layout.dbu} um, not 1 nm")
+    return layout, layout.cell(name)
+
+
+def region(layout, cell, gds):
+    index = layout.find_layer(*gds)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell, gds):
+    index = layout.find_layer(*gds)
+    found = []
+    if index is None:
+        return found
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.append((shape.text.string, shape.text.x, shape.text.y))
+    return found
+
+
+def rectangles(polygon):
+    boxes = []
+    for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+        if not piece.is_box():
+            raise LefError(f"a shape at {piece.bbox()} is not rectilinear")
+        boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def abstract(gds_path, schematic, cell, table=None):
+    """The LEF macro of one cell, with every Metal1 piece under its pin or under OBS."""
+    table = table or RuleTable.load()
+    layout, top = read_cell(gds_path, cell.name)
+    boundary = region(layout, top, table.layer("prBoundary"))
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise LefError(f"{cell.name} has no single rectangular prBoundary")
+    outline = boundary[0].bbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise LefError(f"{cell.name}: the prBoundary does not start at the origin")
+
+    metal = region(layout, top, table.layer("Metal1"))
+    texts = labels(layout, top, table.layer("Metal1_text"))
+    owner = {}
+    for index, polygon in enumerate(metal.each()):
+        for net, x, y in texts:
+            if polygon.inside(db.Point(x, y)):
+                if index in owner and owner[index] != net:
+                    raise LefError(f"{cell.name}: one piece of Metal1 carries both {owner[index]} and {net}")
+                owner[index] = net
+    pieces = list(metal.each())
+    ports = [p for p in schematic.ports]
+    if sorted(ports) != sorted(cell.ports):
+        raise LefError(f"{cell.name}: the schematic's ports {ports} are not the cell's {list(cell.ports)}")
+    for net in ports:
+        if net not in owner.values():
+            raise LefError(f"{cell.name}: no labelled Metal1 for port {net}")
+
+    lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
+             f"  SIZE {_um(outline.width())} BY {_um(outline.height())} ;", "  SYMMETRY X Y ;",
+             "  SITE CoreSite ;"]
+    for net in ports:
+        if net in SUPPLIES:
+            direction, use = "INOUT", "POWER" if net == "VDD" else "GROUND"
+        elif net in cell.inputs:
+            direction, use = "INPUT", "SIGNAL"
+        else:
+            direction, use = "OUTPUT", "SIGNAL"
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if net in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        if net in cell.inputs:
+            area = sum(d.w_nm * d.l_nm for d in schematic.devices.values() if d.gate == net)
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1 ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        for index, polygon in enumerate(pieces):
+            if owner.get(index) == net:
+                for b in rectangles(polygon):
+                    lines.append(f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;")
+        lines += ["    END", f"  END {net}"]
+    obstructions = []
+    for index, polygon in enumerate(pieces):
+        if owner.get(index) not in ports:
+            obstructions += rectangles(polygon)
+    other = region(layout, top, table.layer("Metal2"))
+    if obstructions or not other.is_empty():
+        lines += ["  OBS"]
+        if obstructions:
+            lines.append("    LAYER Metal1 ;")
+            for b in obstructions:
+                lines.append(f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;")
+        if not other.is_empty():
+            lines.append("    LAYER Metal2 ;")
+            for polygon in other.each():
+                for b in rectangles(polygon):
+                    lines.append(f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;")
+        lines.append("  END")
+    lines.append(f"END {cell.name}")
+    return lines
+
+
+def write(path, gds_path, schematic, cell, table=None):
+    body = abstract(gds_path, schematic, cell, table)
+    header = [f"# Generated by {GENERATOR} from the layout of {cell.name}; do not edit.",
+              "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    Path(path).write_text("\n".join(header + body + ["", "END LIBRARY", ""]))
