@@ -25,12 +25,16 @@ def draw(args):
 
 def abstract(args):
     table = rules.RuleTable.load()
+    row = template.build(table)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for cell in _cells(args.cells):
-        lef.write(out / f"{cell.name}.lef", Path(args.gds) / f"{cell.name}.gds",
-                  cdl.load(cell.schematic), cell, table)
-        print(f"wrote {out / (cell.name + '.lef')}")
+        path = out / f"{cell.name}.lef"
+        lef.write(path, Path(args.gds) / f"{cell.name}.gds", cdl.load(cell.schematic), cell, table)
+        problems = lef.access_problems(path.read_text(), cell.name, row, table)
+        if problems:
+            raise lef.LefError("; ".join(problems))
+        print(f"wrote {path}")
 
 
 def model(args):

@@ -131,7 +131,7 @@ class Canvas:
         return width
 
     def write(self, path):
-        library = gdstk.Library(unit=1e-6, precision=self.grid * 1e-9 / 5)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)
         library.write_gds(str(path))
 
@@ -145,6 +145,7 @@ class D:
     p: str | None
     n_limit: int | None = None
     p_limit: int | None = None
+    name: str | None = None
 
 
 @dataclass(frozen=True)
@@ -153,6 +154,7 @@ class G:
 
     n: str | None
     p: str | None
+    name: str | None = None
 
 
 BREAK = "break"
@@ -171,6 +173,13 @@ class Stack:
         self.x = self._place(left)
         self.strips = {}
         self.polys = {}
+
+    def __getitem__(self, name):
+        """The index of the column given that name."""
+        for index, slot in enumerate(self.slots):
+            if slot != BREAK and slot.name == name:
+                return index
+        raise LayoutError(f"{self.c.name}: no column is named {name}")
 
     # checks against the schematic
 

@@ -1,17 +1,14 @@
 from ..layout import BREAK, D, G, Canvas, LayoutError, Stack
 
 SLOTS = [
-    D("VSS", "VDD"), G("MNA", "MPA"), D("Q", "Q"), G("MNB", "MPB"), D("VSS", "VDD"),
-    G("MNC", "MPC"), D("Q", "Q"), G("MNX", "MPX"), D("VSS", "VDD"), G("MNE", "MPE"), D("E", "E"),
+    D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
+    D("VSS", "VDD"), G("MNC", "MPC", name="c"), D("Q", "Q", name="q_right"), G("MNX", "MPX", name="x"),
+    D("VSS", "VDD", name="q_tap"), G("MNE", "MPE", name="e"), D("E", "E", name="e_out"),
     BREAK,
-    D("VSS", "VDD"), G("MNR", "MPR"), D("EN", "EN"),
+    D("VSS", "VDD"), G("MNR", "MPR", name="restore"), D("EN", "EN", name="en_out"),
     BREAK,
-    D("VSS", "VDD"), G("MNO", "MPO"), D("X", "X"),
+    D("VSS", "VDD"), G("MNO", "MPO", name="output"), D("X", "X", name="x_out"),
 ]
-
-# slot indices
-A, Q_LEFT, B, C, Q_RIGHT, X_GATE, Q_TAP, E_GATE, E_OUT = 1, 2, 3, 5, 6, 7, 8, 9, 10
-R_GATE, EN_OUT, O_GATE, X_OUT = 13, 14, 17, 18
 
 
 def draw(schematic, table=None, template=None):
@@ -22,7 +19,7 @@ def draw(schematic, table=None, template=None):
     canvas.frame(stack.right())
     stack.draw()
     r, t = canvas.r, canvas.t
-    low, middle, high = t.tracks()[1], t.tracks()[2], t.tracks()[3]
+    bottom, low, middle, high, *_ = t.tracks()
     x = stack.x
     pitch = t.pitch_x
     pad_width = canvas.pad_width_for_area()
@@ -32,37 +29,35 @@ def draw(schematic, table=None, template=None):
         return canvas.m1(n.x0, n.y0, n.x1, p.y1)
 
     def input_pin(net, index, y, side):
-        grid_x = (x[index] // pitch + (1 if side > 0 else 0)) * pitch
+        grid_x = (x[index] // pitch + (side == "right")) * pitch
         stack.gate_contact(index, y, dx=grid_x - x[index])
         canvas.pin_pad(net, grid_x, y, width=pad_width)
 
     # inputs, offset away from the Q columns beside them
-    input_pin("A", A, middle, -1)
-    input_pin("B", B, low, +1)
-    input_pin("C", C, high, -1)
+    input_pin("A", stack["a"], middle, "left")
+    input_pin("B", stack["b"], low, "right")
+    input_pin("C", stack["c"], high, "left")
 
     # Q: both ganged columns, INV_x and INV_e joined in poly over the supply column between them
-    through(Q_LEFT)
-    through(Q_RIGHT)
-    stack.poly_bridge(X_GATE, E_GATE, middle)
-    stack.gate_contact(X_GATE, middle, dx=x[Q_TAP] - x[X_GATE])
-    canvas.hwire(middle, x[Q_LEFT], x[Q_TAP])
-    canvas.probe("Q", canvas.hwire(middle, x[Q_LEFT], x[Q_LEFT + 1]))
+    q_left, q_tap = stack["q_left"], stack["q_tap"]
+    through(q_left)
+    through(stack["q_right"])
+    stack.poly_bridge(stack["x"], stack["e"], middle)
+    stack.gate_contact(stack["x"], middle, dx=x[q_tap] - x[stack["x"]])
+    canvas.hwire(middle, x[q_left], x[q_tap])
+    canvas.probe("Q", canvas.hwire(middle, x[q_left], x[stack["b"]]))
 
     # E to the first restoring inverter, EN to the output inverter
-    through(E_OUT)
-    dx = stack.clear_of_right(R_GATE)
-    stack.gate_contact(R_GATE, middle, dx=dx)
-    canvas.hwire(middle, x[E_OUT], x[R_GATE] + dx)
-    through(EN_OUT)
-    dx = stack.clear_of_right(O_GATE)
-    stack.gate_contact(O_GATE, middle, dx=dx)
-    canvas.hwire(middle, x[EN_OUT], x[O_GATE] + dx)
+    for source, gate in (("e_out", "restore"), ("en_out", "output")):
+        through(stack[source])
+        dx = stack.clear_of_right(stack[gate])
+        stack.gate_contact(stack[gate], middle, dx=dx)
+        canvas.hwire(middle, x[stack[source]], x[stack[gate]] + dx)
 
     # output
-    through(X_OUT)
-    grid_x = round(x[X_OUT] / pitch) * pitch
-    y = t.tracks()[0]
-    canvas.pin_pad("X", grid_x, y)
-    canvas.hwire(y, grid_x, x[X_OUT])
+    x_out = stack["x_out"]
+    through(x_out)
+    grid_x = round(x[x_out] / pitch) * pitch
+    canvas.pin_pad("X", grid_x, bottom)
+    canvas.hwire(bottom, grid_x, x[x_out])
     return canvas

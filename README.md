@@ -1,0 +1,35 @@
+# umpire-adders
+
+umpire-adders is a cell library for IHP SG13G2 and the Python tool that builds it. Each cell is drawn with gdstk from one rule table, extracted, and abstracted to LEF, with a Verilog model written from its function. The library asks whether the quaternary ganged-logic adder of Schultz and Smith ("A CMOS Binary Adder Using a Quaternary Ganged-Logic Internal Node") earns a place in sg13g2_stdcell rows at 1.2 V, against static full adders drawn to the same rules.
+
+## Commands
+
+    make          # the main job: set-up, then draw, extract and abstract every cell and route the tour block
+    make test     # the tests: pytest, then the sign-off run
+
+Both commands do all their own set-up on a fresh machine. `make` creates a Python environment in `.venv` (gdstk, klayout, pytest) from `$PYTHON_EXE`, or from `python3` where that is not set. `make update-views` copies the LEF and Verilog views just built into `views/`, where they are committed.
+
+## Tools
+
+The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, netgen, ngspice, Yosys, OpenROAD and Icarus Verilog. The project also needs `signoff`, the sign-off command of the workplace, which judges what the project has built and builds nothing itself. `make test` ends with `signoff run signoff/umpire.toml`, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which `.ci/run` prints.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF and Verilog, no Liberty yet |
+
+Every cell of the plan that is not built yet has a `plan:` row in `signoff/pending`.
+
+## Repository
+
+| path | content |
+|---|---|
+| rules/sg13g2.toml | the rule table, the row template and the GDS layers |
+| cells/ | hand-written schematics, the source of every device size |
+| src/umpire_adders/ | rules, template, layout primitives, generators, LEF and Verilog writers, command line |
+| views/lef, views/verilog | committed views, each naming its generator |
+| blocks/ | the tour block and its flow configuration |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| doc/ | the row template and the rule table |
+| tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
