@@ -1,10 +1,15 @@
+import datetime
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
 from . import cdl
 from .rules import RuleTable
 from . import template as row_template
+
+
+FIXED_TIMESTAMP = datetime.datetime.fromtimestamp(0, datetime.timezone.utc).replace(tzinfo=None)
 
 
 class LayoutError(Exception):
@@ -131,9 +136,17 @@ class Canvas:
         return width
 
     def write(self, path):
+        """Write the GDS with a fixed timestamp, and leave an identical file untouched so that
+        the blocks built from it stay up to date."""
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)
-        library.write_gds(str(path))
+        path = Path(path)
+        fresh = path.with_suffix(".new")
+        library.write_gds(str(fresh), timestamp=FIXED_TIMESTAMP)
+        if path.exists() and path.read_bytes() == fresh.read_bytes():
+            fresh.unlink()
+        else:
+            fresh.replace(path)
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,31 @@
+export DESIGN_NAME = tour
+export PLATFORM = ihp-sg13g2
+
+BLOCK_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(abspath $(BLOCK_DIR)/../..)
+
+LIBRARY_CELLS := $(sort $(notdir $(basename $(wildcard $(PROJECT_DIR)/views/lef/*.lef))))
+
+# design
+export VERILOG_FILES = $(PROJECT_DIR)/blocks/tour.v \
+                       $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/views/verilog/$(cell).v)
+export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+
+# The library cells have LEF and GDS but no Liberty yet, so Yosys keeps them
+# as black boxes and OpenROAD places and routes them from their LEF alone.
+export SYNTH_BLACKBOXES = $(LIBRARY_CELLS)
+export ADDITIONAL_LEFS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/views/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/build/gds/$(cell).gds)
+export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
+
+# floorplan
+# The platform grid needs a core at least 54 um wide for its TopMetal2
+# straps, so the utilisation stays at 20% for a block this small.
+export CORE_UTILIZATION = 20
+export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
+
+# placement and routing
+# global_placement takes no seed and starts from the centre, so only the
+# detailed router's seed is set.
+export PLACE_DENSITY = 0.60
+export OR_SEED = 7

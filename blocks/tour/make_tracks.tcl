@@ -1,0 +1,10 @@
+# initialize_floorplan snaps the core corner to the CoreSite grid, and 3.78 um
+# is nine 0.42 um steps, so tracks from the die origin pass over every pin in
+# both row orientations.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+
+# top metals as the platform has them
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

@@ -1,0 +1,29 @@
+Tour block
+==========
+
+The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It is a registered 4-bit ripple adder whose carry chain is four um_maj3_gla_1 cells, with the sum formed from sg13g2_stdcell gates. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - clock
+     - 5 ns, inputs and outputs delayed by 20% of the period
+   * - core utilisation
+     - 20%, because the platform's TopMetal2 straps need a core at least 54 um wide
+   * - placement density
+     - 0.60
+   * - detailed routing seed
+     - 7
+   * - routing tracks, Metal1 to Metal5
+     - 0.48 um vertical and 0.42 um horizontal from the die origin, on the cells' pin grid
+   * - cores
+     - ``NUM_CORES``, 2 unless set
+
+The library cells are marked dont_touch after synthesis, so that the resizer can neither swap nor remove them. The hook ties their supply pins first, because ``global_connect`` skips an instance that is already marked.
+
+Limits of the present block
+---------------------------
+
+The library has no Liberty yet. Yosys keeps the cells as black boxes, and OpenROAD places and routes them from their LEF alone. The carry chain therefore has no timing arcs, the paths from the cells' X pins are unconstrained, their input pins count as zero capacitance, and the power report leaves them out. The routed check judges the block's DRC and LVS and that it uses every row cell as drawn, not its timing. The flow's own ``make lvs`` is not run.

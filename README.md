@@ -17,7 +17,7 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell | function | state |
 |---|---|---|
-| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF and Verilog, no Liberty yet |
+| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF and Verilog, routed in the tour block, no Liberty yet |
 
 Every cell of the plan that is not built yet has a `plan:` row in `signoff/pending`.
 
@@ -31,5 +31,5 @@ Every cell of the plan that is not built yet has a `plan:` row in `signoff/pendi
 | views/lef, views/verilog | committed views, each naming its generator |
 | blocks/ | the tour block and its flow configuration |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | the row template and the rule table |
+| doc/ | the row template, the rule table and the tour block |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
