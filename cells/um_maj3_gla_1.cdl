@@ -1,6 +1,8 @@
 * um_maj3_gla_1: X = maj(A, B, C)
 * INV_a, INV_b and INV_c gang on Q, INV_x holds Q near its switching point, INV_e decodes
 * two or more inputs high, and two inverters restore its output to the rails.
+* The sizes come from a search on schematic netlists at tt and ss; the maj3_levels
+* bench has not measured their margin and static current after extraction yet.
 .SUBCKT um_maj3_gla_1 A B C X VDD VSS
 *.PININFO A:I B:I C:I X:O VDD:B VSS:B
 MNA Q A VSS VSS sg13_lv_nmos w=0.15u l=0.5u

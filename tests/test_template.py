@@ -52,3 +52,25 @@ def test_garbled_kit_views_fail():
         template.lef_layer_pitch("LAYER Metal1\n  TYPE ROUTING ;\nEND Metal1", "Metal1")
     with pytest.raises(template.TemplateError, match="no MACRO"):
         template.lef_pin_rects("MACRO a\nEND a", "b", "VDD")
+
+
+def test_layers_agree_with_the_deck_and_the_kit():
+    assert template.layer_disagreements(rules.RuleTable.load()) == []
+
+
+def test_wrong_or_unconfirmed_layer_fails():
+    data = copy.deepcopy(rules.read_table())
+    data["layer"]["Metal1"]["gds"] = [8, 1]
+    data["layer"]["Cont"]["deck"] = "cont_nothing"
+    data["layer"]["prBoundary"]["gds"] = [189, 1]
+    del data["layer"]["NWell"]["deck"]
+    problems = template.layer_disagreements(rules.RuleTable(data))
+    assert "layer.Metal1: (8, 1) in the table, (8, 0) in the deck" in problems
+    assert "layer.Cont: the deck defines no layer cont_nothing" in problems
+    assert "layer.prBoundary: sg13g2_inv_1 has no shape on (189, 1)" in problems
+    assert "layer.NWell: neither a deck layer nor a kit cell confirms it" in problems
+
+
+def test_missing_layer_definitions_fail(tmp_path):
+    with pytest.raises(template.TemplateError, match="the kit has no"):
+        template.layer_disagreements(rules.RuleTable.load(), tmp_path / "absent.drc")

@@ -49,12 +49,14 @@ def check_rules(args):
     problems = rules.check_table(rules.read_table(), rules.deck_values(), rules.deck_rules())
     table = rules.RuleTable.load()
     problems += template.disagreements(table, template.kit_reading(str(table.path)))
+    problems += template.layer_disagreements(table)
     for line in problems:
         print(line)
     if problems:
         print(f"{len(problems)} disagreements between the rule table and the kit")
         return 1
-    print(f"the rule table agrees with the kit in {len(table.rules)} rules and {len(table.template)} template values")
+    print(f"the rule table agrees with the kit in {len(table.rules)} rules, {len(table.template)} template values"
+          f" and {len(table.layers)} layers")
     return 0
 
 

@@ -4,7 +4,7 @@ from functools import lru_cache
 
 import gdstk
 
-from .rules import RuleError, RuleTable, kit_root
+from .rules import RuleError, RuleTable, deck_dir, kit_root
 
 REFERENCE_CELL = "sg13g2_inv_1"
 
@@ -133,6 +133,30 @@ def disagreements(table, reading):
     for name in reading:
         if name not in table.template:
             problems.append(f"template.{name}: missing from the table")
+    return problems
+
+
+def layer_disagreements(table, definitions=None):
+    """Layers of the table that the deck's layer definitions or the reference cell do not bear out."""
+    path = definitions or deck_dir() / "rule_decks" / "layers_def.drc"
+    text = _read(path)
+    found = {name: (int(number), int(datatype)) for name, number, datatype in
+             re.findall(r"^(\w+)\s*=\s*(?:get_polygons|labels|polygons)\((\d+),\s*(\d+)\)", text, re.M)}
+    problems = []
+    for name, entry in table.data.get("layer", {}).items():
+        gds = tuple(entry.get("gds", ()))
+        if "deck" in entry:
+            if entry["deck"] not in found:
+                problems.append(f"layer.{name}: the deck defines no layer {entry['deck']}")
+            elif found[entry["deck"]] != gds:
+                problems.append(f"layer.{name}: {gds} in the table, {found[entry['deck']]} in the deck")
+        elif "kit_cell" in entry:
+            cells = {c.name: c for c in gdstk.read_gds(str(stdcell_dir() / "gds" / "sg13g2_stdcell.gds")).cells}
+            cell = cells.get(entry["kit_cell"])
+            if cell is None or not gds_boxes(cell, gds):
+                problems.append(f"layer.{name}: {entry['kit_cell']} has no shape on {gds}")
+        else:
+            problems.append(f"layer.{name}: neither a deck layer nor a kit cell confirms it")
     return problems
 
 
