@@ -96,20 +96,21 @@ def test_deck_kinds_are_read_from_descriptions():
     assert found["offgrid"] == ("exact", None)
 
 
-def test_rule_of_unknown_kind_fails():
+def _against_case_deck(entry):
     values = rules.deck_values(CASES / "deck" / "values.json")
     found = rules.deck_rules(CASES / "deck")
-    data = {"rule": {"grid": {"rule": "offgrid", "key": "grid", "value": 0.005},
-                     "odd": {"rule": "Odd.a", "key": "Odd_a", "value": 0.2}}}
-    assert any("minimum or a maximum" in p for p in rules.check_table(data, values, found))
+    data = {"rule": {"grid": {"rule": "offgrid", "key": "grid", "value": 0.005}, "entry": entry}}
+    return rules.check_table(data, values, found)
+
+
+def test_rule_of_unknown_kind_fails():
+    problems = _against_case_deck({"rule": "Odd.a", "key": "Odd_a", "value": 0.2})
+    assert any("minimum or a maximum" in p for p in problems)
 
 
 def test_deck_quoting_another_value_than_its_json_fails():
-    values = rules.deck_values(CASES / "deck" / "values.json")
-    found = rules.deck_rules(CASES / "deck")
-    data = {"rule": {"grid": {"rule": "offgrid", "key": "grid", "value": 0.005},
-                     "quoted": {"rule": "Quo.a", "key": "Quo_a", "value": 0.3}}}
-    assert any("quotes 0.25" in p for p in rules.check_table(data, values, found))
+    problems = _against_case_deck({"rule": "Quo.a", "key": "Quo_a", "value": 0.3})
+    assert any("quotes 0.25" in p for p in problems)
 
 
 def test_missing_deck_values_fail(tmp_path):

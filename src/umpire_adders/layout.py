@@ -151,13 +151,10 @@ class Canvas:
 
 @dataclass(frozen=True)
 class D:
-    """A diffusion column: the net of its NMOS and PMOS diffusion, None where there is none.
-    A limit keeps the contacts of a row at or below (NMOS) or at or above (PMOS) that height."""
+    """A contacted diffusion column: the net of its NMOS and PMOS diffusion, None where there is none."""
 
     n: str | None
     p: str | None
-    n_limit: int | None = None
-    p_limit: int | None = None
     name: str | None = None
 
 
@@ -177,13 +174,13 @@ ROWS = ("n", "p")
 class Stack:
     """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given."""
 
-    def __init__(self, canvas, schematic, slots, left=None):
+    def __init__(self, canvas, schematic, slots):
         self.c = canvas
         self.s = schematic
         self.slots = list(slots)
         self.used = set()
         self._validate()
-        self.x = self._place(left)
+        self.x = self._place()
         self.strips = {}
         self.polys = {}
 
@@ -199,10 +196,6 @@ class Stack:
     def devices(self, index):
         slot = self.slots[index]
         return {row: self.s.device(getattr(slot, row)) if getattr(slot, row) else None for row in ROWS}
-
-    def gate_net(self, index):
-        nets = {d.gate for d in self.devices(index).values() if d}
-        return nets.pop()
 
     def _neighbours(self, index):
         left, right = self.slots[index - 1], self.slots[index + 1]
@@ -281,10 +274,10 @@ class Stack:
         r = self.c.r
         return self._contact_half() + r("cont_activ_enclosure")
 
-    def _place(self, left):
+    def _place(self):
         r = self.c.r
         x = [0] * len(self.slots)
-        x[0] = left if left is not None else self.edge_margin() + self._end()
+        x[0] = self.edge_margin() + self._end()
         for index in range(1, len(self.slots)):
             before, slot = self.slots[index - 1], self.slots[index]
             if slot == BREAK:
@@ -330,7 +323,6 @@ class Stack:
             raise LayoutError(f"{self.c.name}: {device.name} is shorter than the least gate length")
 
     def draw(self):
-        c, r = self.c, self.c.r
         for index, slot in enumerate(self.slots):
             if isinstance(slot, G):
                 self._draw_gate(index)
@@ -342,7 +334,6 @@ class Stack:
 
     def _draw_gate(self, index):
         c, r = self.c, self.c.r
-        left, right = index - 1, index + 1
         xc = self.x[index]
         extents = {}
         for row, device in self.devices(index).items():
@@ -350,9 +341,7 @@ class Stack:
                 continue
             self._check_width(device)
             y0, y1 = self._row_extent(row, device.w_nm)
-            x0 = self.x[left] - (self._end() if self._island_end(left) else 0)
-            x1 = self.x[right] + (self._end() if self._island_end(right) else 0)
-            c.rect("Activ", x0, y0, x1, y1)
+            c.rect("Activ", self.x[index - 1], y0, self.x[index + 1], y1)
             half = device.l_nm // 2
             c.rect("GatPoly", xc - half, y0 - r("poly_endcap"), xc - half + device.l_nm, y1 + r("poly_endcap"))
             extents[row] = (y0, y1, device.l_nm)
@@ -360,10 +349,6 @@ class Stack:
             width = min(extents["n"][2], extents["p"][2])
             c.rect("GatPoly", xc - width // 2, extents["n"][1], xc - width // 2 + width, extents["p"][0])
         self.polys[index] = extents
-
-    def _island_end(self, index):
-        return index == 0 or index == len(self.slots) - 1 or self.slots[index - 1] == BREAK \
-            or self.slots[index + 1] == BREAK
 
     def _widths(self, index, row):
         widths = []
@@ -385,12 +370,6 @@ class Stack:
         y0, y1 = self._row_extent(row, self.column_height(index, row))
         c.rect("Activ", self.x[index] - self._end(), y0, self.x[index] + self._end(), y1)
         low, high = y0 + enclosure, y1 - enclosure
-        limit = slot.n_limit if row == "n" else slot.p_limit
-        if limit is not None:
-            if row == "n":
-                high = min(high, limit)
-            else:
-                low = max(low, limit)
         count = (high - low + space) // (size + space)
         if count < 1:
             raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
@@ -416,7 +395,7 @@ class Stack:
     def strip(self, index, row):
         return self.strips[(index, row)]
 
-    def gate_contact(self, index, y, dx=0, m1_width=None, m1_height=None):
+    def gate_contact(self, index, y, dx=0):
         """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1."""
         c, r = self.c, self.c.r
         xc = self.x[index] + dx
@@ -428,8 +407,8 @@ class Stack:
             gate = self.x[index]
             c.rect("GatPoly", min(gate - width // 2, xc), y - pad // 2, max(gate - width // 2 + width, xc), y - pad // 2 + pad)
         c.box("Cont", around(xc, y, size, size))
-        width = m1_width or size + 2 * r("metal1_cont_enclosure")
-        height = m1_height or size + 2 * r("metal1_cont_endcap")
+        width = size + 2 * r("metal1_cont_enclosure")
+        height = size + 2 * r("metal1_cont_endcap")
         return c.box("Metal1", around(xc, y, width, height))
 
     def clear_of_right(self, index):
