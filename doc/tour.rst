@@ -11,7 +11,7 @@ The tour block (``blocks/tour.v``) instantiates every row cell of the library at
    * - clock
      - 5 ns, inputs and outputs delayed by 20% of the period
    * - core utilisation
-     - 20%, because the platform's TopMetal2 straps need a core at least 54 um wide
+     - 20%, because the platform's TopMetal2 straps (40 um of strap from a 13.6 um offset) need a core wider than 53.6 um
    * - placement density
      - 0.60
    * - detailed routing seed

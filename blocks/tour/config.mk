@@ -19,7 +19,7 @@ export ADDITIONAL_GDS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/build/gds
 export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
 # floorplan
-# The platform grid needs a core at least 54 um wide for its TopMetal2
+# The platform grid needs a core wider than 53.6 um for its TopMetal2
 # straps, so the utilisation stays at 20% for a block this small.
 export CORE_UTILIZATION = 20
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
