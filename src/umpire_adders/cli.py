@@ -30,10 +30,12 @@ def abstract(args):
     out.mkdir(parents=True, exist_ok=True)
     for cell in _cells(args.cells):
         path = out / f"{cell.name}.lef"
-        lef.write(path, Path(args.gds) / f"{cell.name}.gds", cdl.load(cell.schematic), cell, table)
-        problems = lef.access_problems(path.read_text(), cell.name, row, table)
+        text = lef.render(Path(args.gds) / f"{cell.name}.gds", cdl.load(cell.schematic), cell, table)
+        problems = lef.access_problems(text, cell.name, row, table)
         if problems:
+            path.unlink(missing_ok=True)
             raise lef.LefError("; ".join(problems))
+        path.write_text(text)
         print(f"wrote {path}")
 
 

@@ -60,17 +60,22 @@ def gds_boxes(cell, layer):
 
 
 @lru_cache(maxsize=1)
+def kit_cells():
+    path = stdcell_dir() / "gds" / "sg13g2_stdcell.gds"
+    if not path.exists():
+        raise TemplateError(f"the kit has no {path}")
+    return {c.name: c for c in gdstk.read_gds(str(path)).cells}
+
+
+@lru_cache(maxsize=1)
 def kit_reading(table_path=None):
     """The numbers of the row template as the kit's own views give them."""
     table = RuleTable.load(table_path) if table_path else RuleTable.load()
     lef = _read(stdcell_dir() / "lef" / "sg13g2_stdcell.lef")
     tech = _read(stdcell_dir() / "lef" / "sg13g2_tech.lef")
-    gds_path = stdcell_dir() / "gds" / "sg13g2_stdcell.gds"
-    if not gds_path.exists():
-        raise TemplateError(f"the kit has no {gds_path}")
-    cells = {c.name: c for c in gdstk.read_gds(str(gds_path)).cells}
+    cells = kit_cells()
     if REFERENCE_CELL not in cells:
-        raise TemplateError(f"no {REFERENCE_CELL} in {gds_path}")
+        raise TemplateError(f"no {REFERENCE_CELL} in the kit's GDS")
     cell = cells[REFERENCE_CELL]
 
     width, height = lef_site(lef)
@@ -151,8 +156,7 @@ def layer_disagreements(table, definitions=None):
             elif found[entry["deck"]] != gds:
                 problems.append(f"layer.{name}: {gds} in the table, {found[entry['deck']]} in the deck")
         elif "kit_cell" in entry:
-            cells = {c.name: c for c in gdstk.read_gds(str(stdcell_dir() / "gds" / "sg13g2_stdcell.gds")).cells}
-            cell = cells.get(entry["kit_cell"])
+            cell = kit_cells().get(entry["kit_cell"])
             if cell is None or not gds_boxes(cell, gds):
                 problems.append(f"layer.{name}: {entry['kit_cell']} has no shape on {gds}")
         else:
