@@ -87,6 +87,23 @@ def test_template_entry_without_source_fails(table, deck):
     assert "template.cell_height has no source" in rules.check_table(table, *deck)
 
 
+def test_problems_name_the_line_of_the_value_or_the_entry(tmp_path, deck):
+    lines = rules.TABLE.read_text().splitlines()
+    header = lines.index("[rule.metal1_space]") + 1
+    value = header + 3
+    assert lines[value - 1] == "value = 0.18"
+    lines[value - 1] = "value = 0.175"
+    lines[header] = 'rule = "M1.zz"'
+    path = tmp_path / "table.toml"
+    path.write_text("\n".join(lines) + "\n")
+    problems = rules.check_table(rules.read_table(path), *deck, path)
+    assert problems == [f"{path}, line {header}: rule.metal1_space: the deck has no rule M1.zz"]
+    lines[header] = 'rule = "M1.b"'
+    path.write_text("\n".join(lines) + "\n")
+    problems = rules.check_table(rules.read_table(path), *deck, path)
+    assert problems == [f"{path}, line {value}: rule.metal1_space: 0.175 is below the deck's minimum of 0.18 for M1.b"]
+
+
 def test_deck_kinds_are_read_from_descriptions():
     found = rules.deck_rules(CASES / "deck")
     assert found["M1.b"] == ("min", None)

@@ -20,6 +20,7 @@ class Device:
     model: str
     w_nm: int
     l_nm: int
+    where: str = field(compare=False)
 
     @property
     def kind(self):
@@ -55,34 +56,38 @@ def to_nm(text, where):
     return round(nm)
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
+def logical_lines(text, source="CDL"):
+    """Each statement with the number of the physical line it starts on."""
+    statements = []
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not lines:
-                raise CdlError("a continuation line comes first")
-            lines[-1] += " " + line[1:].strip()
+            if not statements:
+                raise CdlError(f"{source}, line {number}: a continuation line comes first")
+            start, joined = statements[-1]
+            statements[-1] = (start, joined + " " + line[1:].strip())
         else:
-            lines.append(line)
-    return lines
+            statements.append((number, line))
+    return statements
 
 
 def parse(text, source="CDL"):
     cells = {}
     current = None
-    for number, line in enumerate(logical_lines(text), 1):
+    opened = None
+    for number, line in logical_lines(text, source):
         words = line.split()
         head = words[0].upper()
-        where = f"{source}, statement {number}"
+        where = f"{source}, line {number}"
         if head == ".SUBCKT":
             if current:
                 raise CdlError(f"{where}: .SUBCKT inside {current.name}")
             if len(words) < 2:
                 raise CdlError(f"{where}: .SUBCKT has no name")
             current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+            opened = where
         elif head == ".ENDS":
             if not current:
                 raise CdlError(f"{where}: .ENDS with no .SUBCKT")
@@ -115,13 +120,13 @@ def parse(text, source="CDL"):
             if name in current.devices:
                 raise CdlError(f"{where}: {name} appears twice in {current.name}")
             current.devices[name] = Device(name, drain, gate, source_net, bulk, model,
-                                           to_nm(params["w"], where), to_nm(params["l"], where))
+                                           to_nm(params["w"], where), to_nm(params["l"], where), where)
         elif head.startswith("X"):
             raise CdlError(f"{where}: a cell's schematic is flat, with no subcircuit instance")
         else:
             raise CdlError(f"{where}: cannot read {line!r}")
     if current:
-        raise CdlError(f"{source}: {current.name} has no .ENDS")
+        raise CdlError(f"{opened}: {current.name} has no .ENDS")
     return cells
 
 

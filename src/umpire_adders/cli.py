@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cdl, cells, generators, lef, rules, template, verilog
+from . import cdl, cells, generators, layout, lef, rules, template, verilog
 
-ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError)
+ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError)
 
 
 def _cells(names):
@@ -48,8 +48,9 @@ def model(args):
 
 
 def check_rules(args):
-    problems = rules.check_table(rules.read_table(), rules.deck_values(), rules.deck_rules())
-    table = rules.RuleTable.load()
+    path = rules.TABLE
+    problems = rules.check_table(rules.read_table(path), rules.deck_values(), rules.deck_rules(), path)
+    table = rules.RuleTable.load(path)
     problems += template.disagreements(table, template.kit_reading(str(table.path)))
     problems += template.layer_disagreements(table)
     for line in problems:

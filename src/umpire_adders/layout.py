@@ -193,6 +193,12 @@ class Stack:
 
     # checks against the schematic
 
+    def _at(self, device):
+        return f"{device.where}: {self.c.name}"
+
+    def _refuse(self, device, message):
+        return LayoutError(f"{self._at(device)}: {message}")
+
     def devices(self, index):
         slot = self.slots[index]
         return {row: self.s.device(getattr(slot, row)) if getattr(slot, row) else None for row in ROWS}
@@ -228,19 +234,27 @@ class Stack:
                 expected = "nmos" if row == "n" else "pmos"
                 supply = "VSS" if row == "n" else "VDD"
                 if device.kind != expected:
-                    raise LayoutError(f"{self.c.name}: {device.name} is not an {expected} device")
+                    raise self._refuse(device, f"{device.name} is not an {expected} device")
                 if device.bulk != supply:
-                    raise LayoutError(f"{self.c.name}: the bulk of {device.name} is {device.bulk}, not {supply}")
+                    raise self._refuse(device, f"the bulk of {device.name} is {device.bulk}, not {supply}")
                 sides = {getattr(left, row), getattr(right, row)}
                 if sides != {device.drain, device.source}:
-                    raise LayoutError(f"{self.c.name}: {device.name} joins {device.drain} and {device.source}, "
-                                      f"but its columns hold {sorted(map(str, sides))}")
+                    raise self._refuse(device, f"{device.name} joins {device.drain} and {device.source}, "
+                                               f"but its columns hold {sorted(map(str, sides))}")
                 if device.name in self.used:
-                    raise LayoutError(f"{self.c.name}: {device.name} is placed twice")
+                    raise self._refuse(device, f"{device.name} is placed twice")
+                self._check_width(device)
                 self.used.add(device.name)
 
     def missing(self):
         return sorted(set(self.s.devices) - self.used)
+
+    def refuse_missing(self):
+        """Refuse a schematic with devices that no column holds, naming where each one stands."""
+        missing = [self.s.devices[name] for name in self.missing()]
+        if missing:
+            raise LayoutError("; ".join(f"{self._at(device)}: the layout has no place for {device.name}"
+                                        for device in missing))
 
     # placement
 
@@ -259,7 +273,7 @@ class Stack:
         r = self.c.r
         device = self.devices(gate)[row]
         if getattr(self.slots[column], row) is None:
-            raise LayoutError(f"{self.c.name}: {device.name} has no contacted diffusion in column {column}")
+            raise self._refuse(device, f"{device.name} has no contacted diffusion in column {column}")
         if device.w_nm < self.column_height(column, row):
             space = r("cont_activ_enclosure") + r("poly_activ_space")
         else:
@@ -315,12 +329,15 @@ class Stack:
         return t.pmos_top - width, t.pmos_top
 
     def _check_width(self, device):
-        t = self.c.t
+        t, r = self.c.t, self.c.r
         room = (t.nmos_top - t.nmos_bottom) if device.kind == "nmos" else (t.pmos_top - t.pmos_bottom)
         if device.w_nm > room:
-            raise LayoutError(f"{self.c.name}: {device.name} is {device.w_nm} nm wide; the row holds {room} nm")
-        if device.l_nm < self.c.r("poly_width"):
-            raise LayoutError(f"{self.c.name}: {device.name} is shorter than the least gate length")
+            raise self._refuse(device, f"{device.name} is {device.w_nm} nm wide; the row holds {room} nm")
+        if device.w_nm < r("activ_width"):
+            raise self._refuse(device, f"{device.name} is {device.w_nm} nm wide, "
+                                       f"narrower than the least Activ width of {r('activ_width')} nm")
+        if device.l_nm < r("poly_width"):
+            raise self._refuse(device, f"{device.name} is shorter than the least gate length")
 
     def draw(self):
         for index, slot in enumerate(self.slots):
@@ -339,7 +356,6 @@ class Stack:
         for row, device in self.devices(index).items():
             if not device:
                 continue
-            self._check_width(device)
             y0, y1 = self._row_extent(row, device.w_nm)
             c.rect("Activ", self.x[index - 1], y0, self.x[index + 1], y1)
             half = device.l_nm // 2

@@ -112,6 +112,26 @@ def deck_values(path=None):
     return data["drc_rules"]
 
 
+HEADER = re.compile(r"\s*\[\s*(\w+)\.(\w+)\s*\]")
+FIELD = re.compile(r"\s*(\w+)\s*=")
+
+
+def entry_lines(path):
+    """(section, name) -> {"": line of its header, field: line of that field}. tomllib gives no
+    positions, so they are read from the text."""
+    found = {}
+    current = None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        header = HEADER.match(line)
+        if header:
+            current = found.setdefault(header.groups(), {"": number})
+        elif line.lstrip().startswith("["):
+            current = None
+        elif current is not None and (field := FIELD.match(line)):
+            current.setdefault(field.group(1), number)
+    return found
+
+
 OUTPUT = re.compile(r"""output\(\s*['"]([^'"]+)['"]\s*,\s*['"]([^'"]*)['"]""", re.S)
 
 
@@ -149,42 +169,53 @@ def deck_rules(folder=None):
     return found
 
 
-def check_table(data, values, rules):
-    """Every way in which the table's data disagree with the deck, one line each."""
+def check_table(data, values, rules, path=None):
+    """Every way in which the table's data disagree with the deck, one line each. Given the
+    table's path, each line starts with the file and the line of the entry or its value."""
     problems = []
+    lines = entry_lines(path) if path else {}
+
+    def problem(message, section=None, name=None, field=""):
+        if path:
+            entry = lines.get((section, name), {})
+            number = entry.get(field) or entry.get("")
+            message = f"{path}, line {number}: {message}" if number else f"{path}: {message}"
+        problems.append(message)
+
     if "grid" not in data.get("rule", {}):
-        problems.append("the table has no rule.grid")
+        problem("the table has no rule.grid")
     for name, entry in data.get("rule", {}).items():
         missing = [f for f in RULE_FIELDS if f not in entry]
         if missing:
-            problems.append(f"rule.{name} has no {', '.join(missing)}")
+            problem(f"rule.{name} has no {', '.join(missing)}", "rule", name)
             continue
         rule, key, value = entry["rule"], entry["key"], entry["value"]
         if not isinstance(value, (int, float)) or isinstance(value, bool):
-            problems.append(f"rule.{name}: value {value!r} is not a number")
+            problem(f"rule.{name}: value {value!r} is not a number", "rule", name, "value")
             continue
         if rule not in rules:
-            problems.append(f"rule.{name}: the deck has no rule {rule}")
+            problem(f"rule.{name}: the deck has no rule {rule}", "rule", name)
             continue
         if key not in values:
-            problems.append(f"rule.{name}: the deck's JSON has no key {key}")
+            problem(f"rule.{name}: the deck's JSON has no key {key}", "rule", name)
             continue
         deck = float(values[key])
         kind, quoted = rules[rule]
         if quoted is not None and abs(quoted - deck) > 1e-9:
-            problems.append(f"rule.{name}: {rule} quotes {quoted} but {key} is {deck} in the JSON")
+            problem(f"rule.{name}: {rule} quotes {quoted} but {key} is {deck} in the JSON", "rule", name)
             continue
         if kind is None:
-            problems.append(f"rule.{name}: the deck does not say whether {rule} is a minimum or a maximum")
+            problem(f"rule.{name}: the deck does not say whether {rule} is a minimum or a maximum", "rule", name)
             continue
         if kind in ("min", "exact") and value < deck - 1e-9:
-            problems.append(f"rule.{name}: {value} is below the deck's minimum of {deck} for {rule}")
+            problem(f"rule.{name}: {value} is below the deck's minimum of {deck} for {rule}", "rule", name, "value")
         elif kind in ("max", "exact") and value > deck + 1e-9:
-            problems.append(f"rule.{name}: {value} is above the deck's maximum of {deck} for {rule}")
+            problem(f"rule.{name}: {value} is above the deck's maximum of {deck} for {rule}", "rule", name, "value")
         elif abs(value - deck) > 1e-9 and not entry.get("reason"):
-            problems.append(f"rule.{name}: {value} differs from the deck's {deck} for {rule} and gives no reason")
+            problem(f"rule.{name}: {value} differs from the deck's {deck} for {rule} and gives no reason",
+                    "rule", name, "value")
     for name, entry in data.get("template", {}).items():
         for field in ("value", "source"):
             if field not in entry:
-                problems.append(f"template.{name} has no {field}")
+                problem(f"template.{name} has no {field}", "template", name)
     return problems

@@ -1,4 +1,4 @@
-from ..layout import BREAK, D, G, Canvas, LayoutError, Stack
+from ..layout import BREAK, D, G, Canvas, Stack
 
 SLOTS = [
     D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
@@ -14,8 +14,7 @@ SLOTS = [
 def draw(schematic, table=None, template=None):
     canvas = Canvas(schematic.name, table, template)
     stack = Stack(canvas, schematic, SLOTS)
-    if stack.missing():
-        raise LayoutError(f"{schematic.name}: the layout has no place for {', '.join(stack.missing())}")
+    stack.refuse_missing()
     canvas.frame(stack.right())
     stack.draw()
     r, t = canvas.r, canvas.t

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from umpire_adders import cells, cli, rules
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("command, case, line, message", [
+    ("draw", "garbled", 6, "cannot read the size '0.15uu'"),
+    ("draw", "narrow", 5, "um_maj3_gla_1: MNA is 145 nm wide, narrower than the least Activ width of 150 nm"),
+    ("draw", "extra", 16, "um_maj3_gla_1: the layout has no place for MNK"),
+    ("lef", "garbled", 6, "cannot read the size '0.15uu'"),
+])
+def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, command, case, line, message):
+    path = CASES / case / "um_maj3_gla_1.cdl"
+    monkeypatch.setattr(cells.Cell, "schematic", property(lambda cell: path))
+    out = tmp_path / "out"
+    args = [command, "--out", str(out)]
+    if command == "lef":
+        args += ["--gds", str(tmp_path / "gds")]
+
+    assert cli.main(args) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"umpire-adders: {path}, line {line}: {message}\n"
+    assert list(out.iterdir()) == []
+
+
+def _table_with(tmp_path, old, new):
+    text = rules.TABLE.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sg13g2.toml"
+    path.write_text(text.replace(old, new))
+    return path, text[:text.index(old)].count("\n") + 1
+
+
+def test_loosened_rule_names_the_line_of_its_value(monkeypatch, tmp_path, capsys):
+    entry = '[rule.cont_gate_space]\nrule = "Cnt.f"\nkey = "Cnt_f"\nvalue = 0.11\n'
+    path, header = _table_with(tmp_path, entry, entry.replace("0.11", "0.10"))
+    monkeypatch.setattr(rules, "TABLE", path)
+
+    assert cli.main(["rules"]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert f"{path}, line {header + 3}: rule.cont_gate_space: 0.1 is below the deck's minimum of 0.11 for Cnt.f" \
+        in printed
+
+
+def test_garbled_table_names_the_file_and_line(monkeypatch, tmp_path, capsys):
+    path, header = _table_with(tmp_path, "[rule.cont_gate_space]", "[rule.cont_gate_space")
+    monkeypatch.setattr(rules, "TABLE", path)
+
+    assert cli.main(["rules"]) == 1
+    printed = capsys.readouterr().err
+    assert printed.startswith(f"umpire-adders: {path}: ")
+    assert f"(at line {header}, column" in printed
+    assert printed.count("\n") == 1
