@@ -1,4 +1,5 @@
 import ast
+import re
 from pathlib import Path
 
 import pytest
@@ -60,6 +61,38 @@ def test_stack_names_devices_it_has_no_place_for():
     assert stack.missing() == ["MP"]
 
 
+def test_device_errors_name_the_line_of_the_device():
+    where = f"{CASES / 'inverter.cdl'}, line 4: inverter: MP is not an nmos device"
+    with pytest.raises(LayoutError, match="^" + re.escape(where)):
+        _stack("inverter", [D("VSS", "VDD"), G("MP", "MN"), D("Y", "Y")])
+
+
+def test_device_narrower_than_activ_width_is_refused_before_drawing():
+    canvas = Canvas("too_narrow")
+    assert canvas.r("activ_width") == 150
+    schematic = cdl.load(CASES / "inverter.cdl", "too_narrow")
+    where = f"{CASES / 'inverter.cdl'}, line 12: too_narrow: MN is 145 nm wide, narrower than the least Activ width"
+    with pytest.raises(LayoutError, match="^" + re.escape(where)):
+        Stack(canvas, schematic, [D("VSS", "VDD"), G("MN", "MP"), D("Y", "Y")])
+    assert canvas.cell.polygons == []
+
+
+def test_device_at_activ_width_is_drawn():
+    stack = _stack("narrow", [D("VSS", "VDD"), G("MN", "MP"), D("Y", "Y")])
+    stack.draw()
+    activ = stack.c.table.layer("Activ")
+    heights = {round(p.bounding_box()[1][1] - p.bounding_box()[0][1], 3)
+               for p in stack.c.cell.polygons if (p.layer, p.datatype) == activ}
+    assert 0.15 in heights
+
+
+def test_generator_names_the_line_of_a_device_it_has_no_place_for():
+    path = CASES / "extra" / "um_maj3_gla_1.cdl"
+    where = f"{path}, line 16: um_maj3_gla_1: the layout has no place for MNK"
+    with pytest.raises(LayoutError, match="^" + re.escape(where) + "$"):
+        generators.get("um_maj3_gla_1")(cdl.load(path))
+
+
 def test_pin_off_the_grid_fails():
     canvas = Canvas("inverter")
     with pytest.raises(LayoutError, match="off the pin grid"):
@@ -102,3 +135,43 @@ def test_generators_hold_no_bare_dimension(path):
     allowed = {0, 1, 2, 1000, 1e-6, 1e-9}
     found = [(line, value) for line, value in _literals(path) if value not in allowed]
     assert found == [], f"{path.name} draws with numbers that belong in the rule table: {found}"
+
+
+def _two_islands():
+    schematic = cdl.parse(".SUBCKT two A Y B Z VDD VSS\n"
+                          "MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                          "MN2 Z B VSS VSS sg13_lv_nmos w=0.74u l=0.13u\nMP2 Z B VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                          ".ENDS\n")["two"]
+    return Stack(Canvas("two"), schematic, [D("VSS", "VDD"), G("MN1", "MP1"), D("Y", "Y"), BREAK,
+                                            D("VSS", "VDD"), G("MN2", "MP2"), D("Z", "Z", name="z")])
+
+
+def test_align_moves_only_the_last_island_onto_a_track():
+    stack = _two_islands()
+    before = list(stack.x)
+    pitch = stack.c.t.pitch_x
+    shift = stack.align(stack["z"], pitch)
+    assert stack.x[stack["z"]] % pitch == 0
+    assert 0 <= shift < pitch
+    assert stack.x[:4] == before[:4]
+    assert [x - b for x, b in zip(stack.x[4:], before[4:])] == [shift] * 3
+
+
+def test_align_of_a_column_on_a_track_moves_nothing():
+    stack = _two_islands()
+    pitch = stack.c.t.pitch_x
+    stack.align(stack["z"], pitch)
+    before = list(stack.x)
+    assert stack.align(stack["z"], pitch) == 0
+    assert stack.x == before
+
+
+def test_output_pin_stands_on_its_own_column():
+    cell = cells.get("um_maj3_gla_1")
+    canvas = generators.get(cell.name)(cdl.load(cell.schematic))
+    (pad,) = canvas.pins["X"]
+    assert pad.cx % canvas.t.pitch_x == 0
+    metal1 = canvas.table.layer("Metal1")
+    columns = [p.bounding_box() for p in canvas.cell.polygons if (p.layer, p.datatype) == metal1]
+    centres = {round((x0 + x1) / 2 * 1000) for (x0, y0), (x1, y1) in columns if y1 - y0 > 1}
+    assert pad.cx in centres, "the X pad is not centred on a column strip"

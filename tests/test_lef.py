@@ -22,15 +22,15 @@ def test_every_port_in_schematic_order(drawn):
     lines = lef.abstract(path, schematic, cell)
     pins = [line.split()[1] for line in lines if line.startswith("  PIN ")]
     assert pins == schematic.ports
-    assert "  SIZE 7.68 BY 3.78 ;" in lines
+    assert "  SIZE 8.64 BY 3.78 ;" in lines
     assert any(line.startswith("  OBS") for line in lines), "the inner nets belong under OBS"
 
 
 def test_input_gate_area_is_the_schematics(drawn):
     path, schematic, cell = drawn
     text = "\n".join(lef.abstract(path, schematic, cell))
-    # one NMOS of 0.15 by 0.5 um and one PMOS of 0.4 by 0.3 um on each input
-    assert "ANTENNAGATEAREA 0.1950 LAYER Metal1" in text
+    # one NMOS of 0.15 by 0.7 um and one PMOS of 0.26 by 0.3 um on each input
+    assert "ANTENNAGATEAREA 0.1830 LAYER Metal1" in text
 
 
 def _label_removed(source, target, net):

@@ -311,6 +311,16 @@ class Stack:
             x[index] = -(-x[index] // grid) * grid
         return x
 
+    def align(self, index, pitch):
+        """Move the island that holds column index right, by less than one pitch, until the column
+        stands on a vertical track, so that a pin can sit on the column itself. The space before
+        the island only grows, so every rule between islands still holds."""
+        start = max((i + 1 for i in range(index) if self.slots[i] == BREAK), default=0)
+        shift = -self.x[index] % pitch
+        for i in range(start, len(self.slots)):
+            self.x[i] += shift
+        return shift
+
     def edge_margin(self):
         """Activ to the cell's side: half the Activ space to a neighbour, and room for the pSD
         enclosure, since the cell's pSD stops a little past its side."""

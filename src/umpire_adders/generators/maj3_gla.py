@@ -15,12 +15,13 @@ def draw(schematic, table=None, template=None):
     canvas = Canvas(schematic.name, table, template)
     stack = Stack(canvas, schematic, SLOTS)
     stack.refuse_missing()
+    t = canvas.t
+    pitch = t.pitch_x
+    stack.align(stack["x_out"], pitch)
     canvas.frame(stack.right())
     stack.draw()
-    r, t = canvas.r, canvas.t
     bottom, low, middle, high, *_ = t.tracks()
     x = stack.x
-    pitch = t.pitch_x
     pad_width = canvas.pad_width_for_area()
 
     def through(index):
@@ -53,10 +54,8 @@ def draw(schematic, table=None, template=None):
         stack.gate_contact(stack[gate], middle, dx=dx)
         canvas.hwire(middle, x[stack[source]], x[stack[gate]] + dx)
 
-    # output
+    # output, on its own column
     x_out = stack["x_out"]
     through(x_out)
-    grid_x = round(x[x_out] / pitch) * pitch
-    canvas.pin_pad("X", grid_x, bottom)
-    canvas.hwire(bottom, grid_x, x[x_out])
+    canvas.pin_pad("X", x[x_out], bottom)
     return canvas
