@@ -1,3 +1,5 @@
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -53,3 +55,48 @@ def test_structure_errors_fail(tmp_path):
         cdl.load(tmp_path / "absent.cdl")
     with pytest.raises(cdl.CdlError, match="no .SUBCKT other"):
         cdl.load(CASES / "inverter.cdl", "other")
+
+
+def test_errors_name_the_file_and_physical_line():
+    text = (".SUBCKT c A Y VDD VSS\n"
+            "* a comment\n"
+            "MP Y A VDD VDD sg13_lv_pmos w=1u\n"
+            "+ l=0.13u\n"
+            "MN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u m=2\n"
+            ".ENDS\n")
+    with pytest.raises(cdl.CdlError, match=r"^cells/c\.cdl, line 5: MN has m=2"):
+        cdl.parse(text, "cells/c.cdl")
+    with pytest.raises(cdl.CdlError, match=r"^x\.cdl, line 2: a continuation line comes first"):
+        cdl.parse("* lead\n+ w=1u\n", "x.cdl")
+    with pytest.raises(cdl.CdlError, match=r"^x\.cdl, line 2: c has no \.ENDS"):
+        cdl.parse("* lead\n.SUBCKT c A\n", "x.cdl")
+    path = CASES / "garbled" / "um_maj3_gla_1.cdl"
+    with pytest.raises(cdl.CdlError, match="^" + re.escape(f"{path}, line 6: cannot read the size '0.15uu'")):
+        cdl.load(path)
+
+
+def test_devices_keep_the_line_they_start_on():
+    device = cdl.load(CASES / "inverter.cdl", "inverter").device("MP")
+    assert device.where == f"{CASES / 'inverter.cdl'}, line 4"
+    assert dataclasses.replace(device, where="elsewhere") == device
+
+
+def _inverter_input(schematic, net):
+    """The input of the one inverter that drives net, and fail if anything else drives it."""
+    drivers = [d for d in schematic.devices.values() if net in (d.drain, d.source)]
+    kinds = sorted(d.kind for d in drivers)
+    assert kinds == ["nmos", "pmos"], f"{net} is driven by {[d.name for d in drivers]}"
+    assert {d.gate for d in drivers} == {drivers[0].gate}
+    for d in drivers:
+        assert {d.drain, d.source} == {net, "VSS" if d.kind == "nmos" else "VDD"}
+    return drivers[0].gate
+
+
+def test_majority_is_restored_twice_after_inv_e():
+    schematic = cdl.load(cells.get("um_maj3_gla_1").schematic)
+    assert len(schematic.devices) == 14
+    restore = _inverter_input(schematic, "X")
+    decoded = _inverter_input(schematic, restore)
+    assert _inverter_input(schematic, decoded) == "Q"
+    on_q = [d for d in schematic.devices.values() if "Q" in (d.drain, d.source)]
+    assert sorted(d.gate for d in on_q) == ["A", "A", "B", "B", "C", "C", "Q", "Q"]

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of the library was reviewed before design work began, in the rounds that the document "Design review of the plan" records. Each of its findings changed the plan. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - CO taken straight from INV_e settles 0.13 V to 0.17 V from a rail at ss and slews for nanoseconds, so a sizing that meets the margin row still fails logic.
+     - blocker
+     - CO and X are restored by two inverters after the decoder (26 transistors in um_fa_gla_1, 14 in um_maj3_gla_1).
+     - ``test_majority_is_restored_twice_after_inv_e`` in ``tests/test_cdl.py`` holds the topology of um_maj3_gla_1, and the logic check of sign-off passes it at tt and ss. The same holds for um_fa_gla_1 when it is drawn.
+   * - R2
+     - Cells without a cell_footprint are equivalent, so the resizer can swap a GLA adder for a mirror adder or drop a library cell from the tour block.
+     - major
+     - A footprint for each topology, one mapping loaded in each study run with the rest dont-use, and dont_touch on the tour block's library cells.
+     - The tour block marks its library cells dont_touch (``blocks/tour/dont_touch.tcl``) and the routed check finds every row cell in it. The footprints come with Liberty, and the master count with the block study.
+   * - R3
+     - Routing the study in CI takes 117 to 152 minutes on two cores.
+     - blocker
+     - CI routes the tour block only, and the study runs under ``make study``.
+     - ``taskset -c 0,1 bash .ci/run``, whose stage times the budget document gives.
+   * - R4
+     - A fault patch without a rebuild leaves the old GDS, and a build that runs make re-characterises and re-routes in every copy.
+     - major
+     - One entry for each check that a patch must fail, each with a build that redraws only the GDS it touches.
+     - rule_loosened_drc (build ``make gds``) and rule_loosened_table (``make test-rules``), both caught in every sign-off run. The four GLA faults come with um_fa_gla_1.
+   * - R5
+     - One transient costs more than the plan assumed, so characterisation overruns its row.
+     - major
+     - 50 core-minutes for characterisation, with the cost of a transient measured and logged.
+     - The characteriser and its log of transients and core-seconds, which are not written yet.
+   * - R6
+     - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
+     - major
+     - A static-current row of 60 uA for each GLA cell, and the study's rail current.
+     - The rows maj3_gla_static_current and gla_static_current, judged by the maj3_levels and gla_levels benches once they are written. Until then both stand pending, the first with the value of the run below.
+   * - R7
+     - The sizing loop had no stated bounds, so it would size for margin alone.
+     - minor
+     - A point is feasible when it meets the binding rows at both corners, and the loop then picks the shortest CI to CO delay.
+     - The sizing loop, not written yet.
+   * - R8
+     - A locked pending list could not take a study miss under a new key.
+     - major
+     - The open patterns ``study:*`` and ``miss:*`` on the locked list.
+     - Both rows stand in ``signoff/pending``, and ``signoff lock`` passes on it. The study's own key test comes with the study.
+   * - R9
+     - The ss corner claimed worst-case wiring that it did not simulate.
+     - minor
+     - ss is slow devices at 1.08 V and 125 C with nominal extracted wiring, and no document says otherwise.
+     - The characteriser's test that the tt and ss decks include the same netlist, not written yet.
+   * - R10
+     - Two contacted gates need 0.51 um, which does not fit the 0.48 um site pitch.
+     - minor
+     - Gate positions come from the rule table, and only cell widths and pins snap to the grids.
+     - ``test_wide_inverter_placement`` and ``test_narrow_gate_keeps_poly_space_to_the_contact_activ`` in ``tests/test_layout.py``, and the drc check of sign-off on every cell.
+   * - R11
+     - At 60 uA a cell, a row of narrow GLA cells still overloads the rail, because the rail beside a strap feeds 75.6 um of cells.
+     - major
+     - A static-current row of 5.8 uA per um of drawn width for every GLA cell.
+     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). The unit case just past 5.8 uA/um comes with the benches.
+   * - R12
+     - um_fa_gla_2 had no GLA rows, and um_maj3_gla_1 no mismatch row.
+     - major
+     - The gla2\_ rows from a gla2_levels bench, and maj3_gla_margin_mismatch.
+     - Those rows of the specification, each pending until its bench exists.
+   * - R13
+     - A mismatch sample with a margin of a few millivolts can leave a decoder output near mid-rail, which the next gate may read wrong.
+     - major
+     - Every bench counts the outputs of the eight input states that miss the truth table or the 10% rail band, and output_errors rows judge every sample.
+     - The rows gla\_, gla2\_ and maj3_gla_output_errors_mismatch, pending until the benches exist, and the run below.
+   * - R14
+     - With a period that every run meets, timing repair leaves the baseline's critical path alone, and the verdict depends on the period.
+     - major
+     - Every block's SDC has a period that no mapping meets, and a comparison with positive worst slack in any run is a study miss.
+     - The block study, not built yet. The rule stands in the reason of its pending row.
+   * - R15
+     - A footprint for each cell keeps the double-drive adders out of use.
+     - minor
+     - One footprint for each topology, shared by its drives, and every drive loaded in its topology's study run.
+     - ``cells.py`` names each footprint after its topology (um_maj3_gla for um_maj3_gla_1). The Liberty footprints of um_fa_gla_1 and um_fa_gla_2 are compared when both exist.
+   * - R16
+     - Static current is judged at tt and ss only, while ff draws more.
+     - minor
+     - None in CI. The datasheets give the ff current once the corners beyond tt and ss are characterised.
+     - The pending row of those corners.
+   * - R17
+     - The unmeetable period also set the area and power figures.
+     - major
+     - Area, power and rail current come from a second route of every run at one period that all its mappings meet.
+     - The block study, not built yet.
+   * - R18
+     - The sizing loop could choose a point that fails the mismatch rows.
+     - major
+     - A feasible point also decodes every output right in 30 samples at tt, with a least sample margin of at least 10 mV.
+     - The sizing loop, not written yet.
+   * - R19
+     - Mapping every half adder to um_ha_1 would break each study run's master check.
+     - major
+     - Half adders go back to gates in every run, and um_ha_1 is exercised in the tour block.
+     - The block study and um_ha_1, not built yet.
+   * - R20
+     - The sizing loop's write-back to the CDL would stop the INV_f fault patches from applying.
+     - minor
+     - A committed script writes both INV_f patches from the current CDL.
+     - The GLA faults, which come with um_fa_gla_1.
+   * - R21
+     - 5.8 uA/um is all of Metal1's average-current allowance, with nothing left for switching current.
+     - minor
+     - The row stays, and sizing aims at 4.1 uA/um.
+     - The sizing loop, not written yet. um_maj3_gla_1 was sized below 4.1 uA/um on its schematic (see below).
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification raised five cases. Each had already entered the plan as R11 to R15 and the locked specification as rows. The cases were worked again here on the layout of this landing with the shortest simulation that shows them. The runs were operating points of ``build/extracted/um_maj3_gla_1.spice`` in all eight input states and a DC sweep with Q forced by a source, in ngspice 45 with the kit's mos_tt and mos_ss sections, from scripts that were not committed, because the maj3_levels bench takes their place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - what it claims
+     - what was run and done
+   * - 1
+     - A 60 uA limit lets narrow GLA cells overload the rail about twofold.
+     - It held. The first layout of um_maj3_gla_1 drew 45.65 uA at tt over 7.68 um, 5.94 uA/um, above the 5.8 uA/um of maj3_gla_static_current_per_width. The cell was resized in its CDL (input NMOS 0.15/0.7, input PMOS 0.26/0.3, INV_x 0.15/1.3 and 0.15/0.5, W/L in um). The new layout is 8.64 um wide and its extracted netlist drew at most 34.5 uA at tt (3.99 uA/um) and 17.4 uA at ss, with a least INV_e margin of 312 mV at tt and 270 mV at ss and X on its rail in all eight states. With no input high the only path from VDD to VSS is the NMOS of INV_x, and that device alone, biased at the same q0 of 1.13 V at tt, drew 14.21 uA against the cell's 14.22 uA, which checks the current figure at one point. The row stays pending until the maj3_levels bench judges it.
+   * - 2
+     - um_fa_gla_2 has no GLA rows and um_maj3_gla_1 no mismatch row.
+     - The specification now has the gla2\_ rows and maj3_gla_margin_mismatch. No simulation was run, because um_fa_gla_2 is not drawn and the resized um_maj3_gla_1 keeps a margin of 270 mV, far beyond a 30 mV offset. The rows stand pending until their benches exist.
+   * - 3
+     - The mismatch row can pass a sample whose outputs are wrong.
+     - With Q forced 3 mV past INV_e's threshold, E rested at 0.52 V and 0.68 V at tt (0.46 V and 0.62 V at ss), close to mid-rail as the case says. In um_maj3_gla_1 the restoring inverter still read both right and X reached its rail, but a following gate whose threshold lies further from VDD/2 would not. The output_errors rows of the specification judge the settled outputs in every sample, and stand pending until the benches exist.
+   * - 4
+     - The study can report a shorter path only because the baseline was not repaired.
+     - Not run here, because no block is routed yet. The rule is stated in the pending row of the block study.
+   * - 5
+     - A footprint for each cell stops the tools from using the double-drive adders.
+     - Not run here, because the library has no Liberty and no second drive yet. Footprints are named after the topology, and the pending rows of um_fa_gla_2 and um_fa_mirror_2 state that each shares the footprint of its single-drive cell.
