@@ -33,7 +33,14 @@ update-views: views
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
 
+# The tour block is routed again only when a cell's GDS or view, or the block itself, has changed.
+# The draw step leaves an unchanged GDS untouched, so a second make finds the route up to date.
+TOUR := build/tour/6_final.odb
+
 tour: gds
+	$(MAKE) --no-print-directory $(TOUR)
+
+$(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/verilog/*.v blocks/tour.v blocks/tour/*)
 	bash blocks/tour/run.sh
 
 test: all pytest signoff
