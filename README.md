@@ -31,5 +31,5 @@ Every cell of the plan that is not built yet has a `plan:` row in `signoff/pendi
 | views/lef, views/verilog | committed views, each naming its generator |
 | blocks/ | the tour block and its flow configuration |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | the row template, the rule table and the tour block |
+| doc/ | the row template, the rule table, the tour block, the design review table and the CI budget |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
