@@ -1,10 +1,12 @@
 PYTHON_EXE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+# The tool runs from src/ rather than from an installed package, so that a copy of the
+# project (as sign-off makes for each planted fault) runs its own, patched code.
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract lef verilog views update-views tour test test-rules pytest signoff clean
+.PHONY: all install gds extract views update-views tour test test-rules pytest signoff clean
 
 all: views extract tour
 
@@ -19,15 +21,10 @@ gds: install
 	$(TOOL) draw --out build/gds
 
 extract: gds
-	signoff extract $(SIGNOFF)
+	$(TOOL) extract
 
-lef: gds
-	$(TOOL) lef --gds build/gds --out build/lef
-
-verilog: install
-	$(TOOL) verilog --out build/verilog
-
-views: lef verilog
+views: gds
+	$(TOOL) views
 
 update-views: views
 	cp build/lef/*.lef views/lef/
@@ -41,7 +38,7 @@ tour: gds
 	$(MAKE) --no-print-directory $(TOUR)
 
 $(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/verilog/*.v blocks/tour.v blocks/tour/*)
-	bash blocks/tour/run.sh
+	$(TOOL) tour
 
 test: all pytest signoff
 

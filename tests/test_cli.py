@@ -56,3 +56,27 @@ def test_garbled_table_names_the_file_and_line(monkeypatch, tmp_path, capsys):
     assert printed.startswith(f"umpire-adders: {path}: ")
     assert f"(at line {header}, column" in printed
     assert printed.count("\n") == 1
+
+
+def test_extract_without_signoff_fails_in_one_line(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "")
+    assert cli.main(["extract"]) == 1
+    assert capsys.readouterr().err == "umpire-adders: signoff is not on PATH\n"
+
+
+def test_views_writes_lef_and_verilog(tmp_path):
+    gds = tmp_path / "gds"
+    assert cli.main(["draw", "--out", str(gds)]) == 0
+    lef_out, verilog_out = tmp_path / "lef", tmp_path / "verilog"
+    assert cli.main(["views", "--gds", str(gds), "--lef-out", str(lef_out), "--verilog-out", str(verilog_out)]) == 0
+    names = cells.names()
+    assert sorted(p.stem for p in lef_out.glob("*.lef")) == sorted(names)
+    assert sorted(p.stem for p in verilog_out.glob("*.v")) == sorted(names)
+
+
+def test_views_without_drawn_cells_fails_and_writes_nothing(tmp_path, capsys):
+    lef_out, verilog_out = tmp_path / "lef", tmp_path / "verilog"
+    assert cli.main(["views", "--gds", str(tmp_path / "absent"), "--lef-out", str(lef_out),
+                     "--verilog-out", str(verilog_out)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert list(lef_out.glob("*")) == [] and not verilog_out.exists()

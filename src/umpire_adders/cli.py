@@ -1,10 +1,25 @@
 import argparse
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 from . import cdl, cells, generators, layout, lef, rules, template, verilog
 
-ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError)
+SIGNOFF_CONFIG = "signoff/umpire.toml"
+
+
+class ToolError(Exception):
+    pass
+
+
+ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, ToolError)
+
+
+def _run(command):
+    if not shutil.which(command[0]):
+        raise ToolError(f"{command[0]} is not on PATH")
+    return subprocess.run(command, cwd=rules.ROOT).returncode
 
 
 def _cells(names):
@@ -47,6 +62,19 @@ def model(args):
         print(f"wrote {out / (cell.name + '.v')}")
 
 
+def extract(args):
+    return _run(["signoff", "extract", SIGNOFF_CONFIG, *args.cells])
+
+
+def views(args):
+    abstract(argparse.Namespace(cells=args.cells, gds=args.gds, out=args.lef_out))
+    model(argparse.Namespace(cells=args.cells, out=args.verilog_out))
+
+
+def tour(args):
+    return _run(["bash", str(rules.ROOT / "blocks" / "tour" / "run.sh")])
+
+
 def check_rules(args):
     path = rules.TABLE
     problems = rules.check_table(rules.read_table(path), rules.deck_values(), rules.deck_rules(), path)
@@ -77,6 +105,17 @@ def main(argv=None):
         if name == "lef":
             command.add_argument("--gds", default="build/gds")
         command.set_defaults(run=function)
+    command = commands.add_parser("extract", help="extract the drawn cells with signoff extract")
+    command.add_argument("cells", nargs="*")
+    command.set_defaults(run=extract)
+    command = commands.add_parser("views", help="write the LEF and Verilog views of the drawn cells")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--gds", default="build/gds")
+    command.add_argument("--lef-out", default="build/lef")
+    command.add_argument("--verilog-out", default="build/verilog")
+    command.set_defaults(run=views)
+    command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
+    command.set_defaults(run=tour)
     command = commands.add_parser("rules", help="hold the rule table and row template to the kit")
     command.set_defaults(run=check_rules)
     args = parser.parse_args(argv)

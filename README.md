@@ -7,6 +7,8 @@ umpire-adders is a cell library for IHP SG13G2 and the Python tool that builds i
     make          # the main job: set-up, then draw, extract and abstract every cell and route the tour block
     make test     # the tests: pytest, then the sign-off run
 
+The Makefile runs the project's command, `umpire-adders` (declared in pyproject.toml, run from `src/` as `python -m umpire_adders.cli`), whose subcommands follow the flow: `draw`, `extract`, `views` (or `lef` and `verilog` alone), `tour`, and `rules`, which holds the rule table to the kit's DRC deck.
+
 Both commands do all their own set-up on a fresh machine. `make` creates a Python environment in `.venv` (gdstk, klayout, pytest) from `$PYTHON_EXE`, or from `python3` where that is not set. `make update-views` copies the LEF and Verilog views just built into `views/`, where they are committed.
 
 ## Tools
