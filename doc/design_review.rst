@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed before design work began, in the rounds that the document "Design review of the plan" records. Each of its findings changed the plan. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
+The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, and the change to the plan that each of them brought. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
 
 Findings
 --------
