@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract views update-views tour test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise views update-views tour test test-rules pytest signoff clean
 
-all: views extract tour
+all: views extract characterise tour
 
 install: $(VENV)/installed
 
@@ -23,21 +23,36 @@ gds: install
 extract: gds
 	$(TOOL) extract
 
+# Liberty is written again only when a netlist or the code that simulates it has changed.
+# The extract step leaves an unchanged netlist's time untouched.
+LIBS := build/lib/umpire_adders_tt_1p20V_25C.lib build/lib/umpire_adders_ss_1p08V_125C.lib
+CHARACTERISER := $(addprefix src/umpire_adders/,characterise.py measure.py spice.py liberty.py cells.py)
+
+characterise: extract
+	$(MAKE) --no-print-directory $(LIBS)
+
+$(LIBS) &: $(wildcard build/extracted/*.spice) $(CHARACTERISER) signoff/umpire.limits.toml $(wildcard views/lef/*.lef)
+	$(TOOL) characterise
+
+# The Verilog models take their specify delays from the committed typical Liberty.
 views: gds
 	$(TOOL) views
 
-update-views: views
+update-views: views characterise
 	cp build/lef/*.lef views/lef/
+	mkdir -p views/lib
+	cp build/lib/*.lib views/lib/
+	$(TOOL) verilog
 	cp build/verilog/*.v views/verilog/
 
-# The tour block is routed again only when a cell's GDS or view, or the block itself, has changed.
+# The tour block is routed again only when a cell's GDS, LEF or Liberty, or the block itself, has changed.
 # The draw step leaves an unchanged GDS untouched, so a second make finds the route up to date.
 TOUR := build/tour/6_final.odb
 
 tour: gds
 	$(MAKE) --no-print-directory $(TOUR)
 
-$(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/verilog/*.v blocks/tour.v blocks/tour/*)
+$(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/lib/*.lib blocks/tour.v blocks/tour/*)
 	$(TOOL) tour
 
 test: all pytest signoff

@@ -24,7 +24,7 @@ Findings
      - Cells without a cell_footprint are equivalent, so the resizer can swap a GLA adder for a mirror adder or drop a library cell from the tour block.
      - major
      - A footprint for each topology, one mapping loaded in each study run with the rest dont-use, and dont_touch on the tour block's library cells.
-     - The tour block marks its library cells dont_touch (``blocks/tour/dont_touch.tcl``) and the routed check finds every row cell in it. The footprints come with Liberty, and the master count with the block study.
+     - The tour block marks its library cells dont_touch (``blocks/tour/dont_touch.tcl``) and the routed check finds every row cell in it. Each cell's Liberty carries the footprint that ``src/umpire_adders/cells.py`` gives its topology, and ``test_committed_library_has_every_cell_with_its_own_footprint`` in ``tests/test_liberty.py`` holds the committed libraries to one footprint a cell while each topology has one drive. The shared footprint of um_fa_gla_1 and um_fa_gla_2 comes with the second drive, and the master count with the block study.
    * - R3
      - Routing the study in CI takes 117 to 152 minutes on two cores.
      - blocker
@@ -39,12 +39,12 @@ Findings
      - One transient costs more than the plan assumed, so characterisation overruns its row.
      - major
      - 50 core-minutes for characterisation, with the cost of a transient measured and logged.
-     - The characteriser and its log of transients and core-seconds, which are not written yet.
+     - ``umpire-adders characterise`` prints the transients and core-seconds of every cell and corner, and ``umpire-adders cost`` times one transient of 28 extracted transistors at tt and ss. The budget document gives both, with the run that made them.
    * - R6
      - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
      - major
      - A static-current row of 60 uA for each GLA cell, and the study's rail current.
-     - The rows maj3_gla_static_current and gla_static_current, judged by the maj3_levels and gla_levels benches once they are written. Until then both stand pending, the first with the value of the run below.
+     - The row maj3_gla_static_current, judged at tt and ss by the maj3_levels bench on the extracted netlist, and gla_static_current, which stands pending until um_fa_gla_1 and its gla_levels bench exist.
    * - R7
      - The sizing loop had no stated bounds, so it would size for margin alone.
      - minor
@@ -59,7 +59,7 @@ Findings
      - The ss corner claimed worst-case wiring that it did not simulate.
      - minor
      - ss is slow devices at 1.08 V and 125 C with nominal extracted wiring, and no document says otherwise.
-     - The characteriser's test that the tt and ss decks include the same netlist, not written yet.
+     - ``test_decks_of_the_two_corners_differ_only_in_models_temperature_and_supply`` in ``tests/test_characterise.py``. The characterisation document and the header of each library describe ss as slow devices at 1.08 V and 125 C with nominal extracted wiring.
    * - R10
      - Two contacted gates need 0.51 um, which does not fit the 0.48 um site pitch.
      - minor

@@ -23,7 +23,14 @@ The tour block (``blocks/tour.v``) instantiates every row cell of the library at
 
 The library cells are marked dont_touch after synthesis, so that the resizer can neither swap nor remove them. The hook ties their supply pins first, because ``global_connect`` skips an instance that is already marked.
 
+Timing
+------
+
+The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
+
+In the route of this landing (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the four um_maj3_gla_1 cells to the carry-out register, 1.69 ns with about 0.34 ns a cell, and meets the 5 ns clock with 3.37 ns of slack.
+
 Limits of the present block
 ---------------------------
 
-The library has no Liberty yet. Yosys keeps the cells as black boxes, and OpenROAD places and routes them from their LEF alone. The carry chain therefore has no timing arcs, the paths from the cells' X pins are unconstrained, their input pins count as zero capacitance, and the power report leaves them out. The routed check judges the block's DRC and LVS and that it uses every row cell as drawn, not its timing. The flow's own ``make lvs`` is not run.
+The routed check judges the block's DRC and LVS and that it uses every row cell as drawn, not its timing. The flow's own ``make lvs`` is not run. The block is timed at tt only.

@@ -1,9 +1,13 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from umpire_adders import cells, verilog
+from umpire_adders import characterise, cells, liberty, verilog
+
+
+LIBRARIES = Path(__file__).resolve().parents[1] / "views" / "lib"
 
 
 def test_majority_by_hand():
@@ -28,7 +32,8 @@ def test_unknown_cell_fails():
 def test_model_simulates_to_the_function(name, tmp_path):
     cell = cells.get(name)
     assert shutil.which("iverilog"), "iverilog is needed to simulate the models"
-    (tmp_path / "model.v").write_text(verilog.model(cell))
+    library = liberty.read(liberty.library_path(LIBRARIES, characterise.corner("tt")))
+    (tmp_path / "model.v").write_text(verilog.model(cell, library))
     checks = []
     for values, outputs in cell.truth_table():
         drive = " ".join(f"{pin} = 1'b{value};" for pin, value in values.items())
@@ -39,7 +44,7 @@ def test_model_simulates_to_the_function(name, tmp_path):
              "  integer errors = 0;", f"  {cell.name} dut ({ports});", "  initial begin", *checks,
              "    $display(\"ERRORS %0d\", errors);", "    $finish;", "  end", "endmodule"]
     (tmp_path / "bench.v").write_text("\n".join(bench) + "\n")
-    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")],
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")],
                    check=True)
     result = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True)
     assert "ERRORS 0" in result.stdout, result.stdout

@@ -7,13 +7,12 @@ PROJECT_DIR := $(abspath $(BLOCK_DIR)/../..)
 LIBRARY_CELLS := $(sort $(notdir $(basename $(wildcard $(PROJECT_DIR)/views/lef/*.lef))))
 
 # design
-export VERILOG_FILES = $(PROJECT_DIR)/blocks/tour.v \
-                       $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/views/verilog/$(cell).v)
+export VERILOG_FILES = $(PROJECT_DIR)/blocks/tour.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
-# The library cells have LEF and GDS but no Liberty yet, so Yosys keeps them
-# as black boxes and OpenROAD places and routes them from their LEF alone.
-export SYNTH_BLACKBOXES = $(LIBRARY_CELLS)
+# The platform takes extra Liberty only from ADDITIONAL_TYP_LIBS (and the slow and
+# fast lists, which need CORNERS), and ignores ADDITIONAL_LIBS.
+export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/views/lib/umpire_adders_tt_1p20V_25C.lib
 export ADDITIONAL_LEFS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/views/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(LIBRARY_CELLS),$(PROJECT_DIR)/build/gds/$(cell).gds)
 export POST_SYNTH_TCL = $(BLOCK_DIR)/dont_touch.tcl

@@ -8,7 +8,3 @@ create_clock -name clock -period $clk_period [get_ports clk]
 
 set_input_delay [expr {$clk_period * $io_fraction}] -clock clock [all_inputs -no_clocks]
 set_output_delay [expr {$clk_period * $io_fraction}] -clock clock [all_outputs]
-
-# um_maj3_gla_1 has no Liberty yet, so the carry chain has no timing arcs.
-# Paths from its X pins are unconstrained, and carry_out$_DFF_P_/D is left
-# as an unconstrained endpoint until the cell is characterised.

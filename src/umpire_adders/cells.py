@@ -40,6 +40,9 @@ class Cell:
         # Verilog and Python give &, ^ and | the same precedence, so bit 0 is the value
         return eval(expression, {"__builtins__": {}}) & 1
 
+    def evaluate_all(self, values):
+        return {output: self.evaluate(output, values) for output in self.outputs}
+
     def truth_table(self):
         rows = []
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):

@@ -1,10 +1,11 @@
 import argparse
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import cdl, cells, generators, layout, lef, rules, template, verilog
+from . import cdl, cells, characterise, generators, layout, lef, liberty, rules, template, verilog
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -13,7 +14,9 @@ class ToolError(Exception):
     pass
 
 
-ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, ToolError)
+ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, liberty.LibertyError,
+          ToolError, *characterise.ERRORS)
+TYPICAL = "tt"
 
 
 def _run(command):
@@ -55,20 +58,59 @@ def abstract(args):
 
 
 def model(args):
+    library = liberty.read(liberty.library_path(args.lib, characterise.corner(TYPICAL)))
+    chosen = _cells(args.cells)
+    texts = {cell.name: verilog.model(cell, library) for cell in chosen}
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for cell in _cells(args.cells):
-        verilog.write(out / f"{cell.name}.v", cell)
-        print(f"wrote {out / (cell.name + '.v')}")
+    for name, text in texts.items():
+        (out / f"{name}.v").write_text(text)
+        print(f"wrote {out / (name + '.v')}")
 
 
 def extract(args):
-    return _run(["signoff", "extract", SIGNOFF_CONFIG, *args.cells])
+    # an unchanged netlist keeps its time, so that make does not characterise it again
+    folder = rules.ROOT / "build" / "extracted"
+    before = {}
+    for cell in _cells(args.cells):
+        path = folder / f"{cell.name}.spice"
+        if path.is_file():
+            before[path] = (path.read_bytes(), path.stat().st_mtime_ns)
+    status = _run(["signoff", "extract", SIGNOFF_CONFIG, *args.cells])
+    for path, (text, stamp) in before.items():
+        if status == 0 and path.is_file() and path.read_bytes() == text:
+            os.utime(path, ns=(stamp, stamp))
+    return status
+
+
+def characterise_cells(args):
+    chosen = [characterise.corner(name) for name in args.corner]
+    build = Path(args.build).resolve()
+    results = characterise.characterise(_cells(args.cells), args.corner, build=build, workers=args.jobs)
+    for result in results:
+        characterise.write(result, build)
+        print(f"characterised {result['cell']} at {result['corner']}: {result['transients']} transients,"
+              f" {result['seconds']:.1f} core-seconds")
+    every = [cells.get(name) for name in cells.names()]
+    texts = {}
+    for item in chosen:
+        found = [characterise.read(cell.name, item.name, build) for cell in every]
+        texts[liberty.library_path(args.out, item)] = liberty.render(item, every, found)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
+def cost(args):
+    for name in args.corner:
+        seconds = characterise.transient_cost(name)
+        print(f"one transient of 28 transistors at {name}: {seconds:.3f} s")
 
 
 def views(args):
     abstract(argparse.Namespace(cells=args.cells, gds=args.gds, out=args.lef_out))
-    model(argparse.Namespace(cells=args.cells, out=args.verilog_out))
+    model(argparse.Namespace(cells=args.cells, out=args.verilog_out, lib=args.lib))
 
 
 def tour(args):
@@ -104,6 +146,8 @@ def main(argv=None):
         command.add_argument("--out", default=out)
         if name == "lef":
             command.add_argument("--gds", default="build/gds")
+        if name == "verilog":
+            command.add_argument("--lib", default="views/lib")
         command.set_defaults(run=function)
     command = commands.add_parser("extract", help="extract the drawn cells with signoff extract")
     command.add_argument("cells", nargs="*")
@@ -113,13 +157,26 @@ def main(argv=None):
     command.add_argument("--gds", default="build/gds")
     command.add_argument("--lef-out", default="build/lef")
     command.add_argument("--verilog-out", default="build/verilog")
+    command.add_argument("--lib", default="views/lib")
     command.set_defaults(run=views)
+    command = commands.add_parser("characterise", help="characterise the extracted cells with ngspice and write Liberty")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--corner", action="append", help="a corner of the specification (default: every one)")
+    command.add_argument("--out", default="build/lib")
+    command.add_argument("--build", default="build", help="the folder that holds extracted/ and char/")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: the cores)")
+    command.set_defaults(run=characterise_cells)
+    command = commands.add_parser("cost", help="time one transient of 28 extracted transistors at each corner")
+    command.add_argument("--corner", action="append")
+    command.set_defaults(run=cost)
     command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
     command.set_defaults(run=tour)
     command = commands.add_parser("rules", help="hold the rule table and row template to the kit")
     command.set_defaults(run=check_rules)
     args = parser.parse_args(argv)
     try:
+        if args.command in ("characterise", "cost") and not args.corner:
+            args.corner = list(characterise.corners())
         return args.run(args) or 0
     except ERRORS as error:
         print(f"umpire-adders: {error}", file=sys.stderr)

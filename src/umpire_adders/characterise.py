@@ -1,0 +1,465 @@
+import itertools
+import json
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure, spice
+from .measure import MeasureError, Wave
+from .rules import ROOT
+from .spice import SpiceError
+
+LIMITS = ROOT / "signoff" / "umpire.limits.toml"
+
+# the kit's 7 by 7 grid, in ns and pF
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+LEAD = 0.1
+PROBE_WINDOW = 40.0
+PROBE_STEP = 0.01
+FINE_STEP = 0.001
+SETTLE_FACTOR = 3.0
+STEP_DIVISOR = 8.0
+CAPACITANCE_POINT = (0, 0)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def label(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        return f"{self.name}_{volts}V_{self.temp:g}C"
+
+
+def corners(path=LIMITS):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the corners of {path}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    if not found:
+        raise CharacteriseError(f"{path} names no corner")
+    return found
+
+
+def corner(name, path=LIMITS):
+    known = corners(path)
+    if name not in known:
+        raise CharacteriseError(f"unknown corner {name}; the specification names {', '.join(known)}")
+    return known[name]
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input's edges with the other inputs held, and the outputs that follow it."""
+
+    pin: str
+    side: tuple
+    moves: tuple
+
+    @property
+    def when(self):
+        return "&".join(name if value else f"!{name}" for name, value in self.side)
+
+    @property
+    def label(self):
+        return "_".join([self.pin] + [f"{name}{value}" for name, value in self.side])
+
+    def __str__(self):
+        held = ", ".join(f"{name}={value}" for name, value in self.side)
+        return f"{self.pin} with {held}" if held else self.pin
+
+
+def arcs(cell):
+    found = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, bits))
+            low = cell.evaluate_all({**dict(side), pin: 0})
+            high = cell.evaluate_all({**dict(side), pin: 1})
+            moves = tuple((output, high[output] == 1) for output in cell.outputs if low[output] != high[output])
+            found.append(Arc(pin, side, moves))
+    return found
+
+
+def netlist_ports(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no extracted netlist {path}; run the extract step first")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return tuple(fields[2:])
+    raise CharacteriseError(f"{path} has no subcircuit {name}")
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+    window: float
+    step: float
+    name: str
+
+    @property
+    def ramp(self):
+        return self.slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
+
+    @property
+    def stop(self):
+        return LEAD + 2 * (self.ramp + self.window)
+
+    def windows(self):
+        middle = LEAD + self.ramp + self.window
+        return (LEAD, middle), (middle, self.stop)
+
+
+def transient_deck(cell, corner, netlist, ports, arc, points):
+    side = dict(arc.side)
+    lines = [f"* {cell.name}: {arc} at {corner.name}"]
+    lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
+    lines += [f".include {netlist}", ".param ramp=1n load=1f hold=1n", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
+              f"V{arc.pin} {arc.pin} 0 PWL(0 0 {LEAD}n 0 {{{LEAD}n+ramp}} {{vdd}} {{{LEAD}n+ramp+hold}} {{vdd}}"
+              f" {{{LEAD}n+2*ramp+hold}} 0)"]
+    lines += [f"V{name} {name} 0 {'{vdd}' if side[name] else 0}" for name in side]
+    lines += [f"Cload_{output} {output} 0 {{load}}" for output in cell.outputs]
+    lines += [f"xdut {' '.join(ports)} {cell.name}", ".control"]
+    vectors = " ".join([f"v({arc.pin})"] + [f"v({output})" for output in cell.outputs]
+                       + ["i(vsupply)", f"i(v{arc.pin})"])
+    for point in points:
+        lines += [f"alterparam ramp={point.ramp:.12g}n", f"alterparam load={point.load:.12g}p",
+                  f"alterparam hold={point.window:.12g}n", "reset",
+                  f"tran {point.step:.12g}n {point.stop:.12g}n 0 {point.step:.12g}n",
+                  f"wrdata {point.name} {vectors}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, corner, netlist, ports, states):
+    lines = [f"* {cell.name}: supply current at rest at {corner.name}"]
+    lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
+    lines += [f".include {netlist}", ".param " + " ".join(f"level_{name}=0" for name in cell.inputs),
+              "Vsupply VDD 0 {vdd}", "Vground VSS 0 0"]
+    lines += [f"V{name} {name} 0 {{level_{name}}}" for name in cell.inputs]
+    lines += [f"xdut {' '.join(ports)} {cell.name}", ".control"]
+    for index, state in enumerate(states):
+        lines += [f"alterparam level_{name}={corner.vdd if state[name] else 0:g}" for name in cell.inputs]
+        lines += ["reset", "op", f"wrdata state_{index}.txt i(vsupply)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Estimate:
+    """Delay and slew of an arc at the grid's least and largest load, from the fastest input edge."""
+
+    slowest: dict = field(default_factory=dict)
+    fastest: dict = field(default_factory=dict)
+
+    def add(self, load, delay, slew):
+        previous = self.slowest.get(load, 0.0)
+        self.slowest[load] = max(previous, delay + slew)
+        self.fastest[load] = min(self.fastest.get(load, slew), slew)
+
+    def _between(self, table, load):
+        low, high = LOADS[0], LOADS[-1]
+        if low not in table or high not in table:
+            raise CharacteriseError("the probe runs gave no estimate at both ends of the load range")
+        share = (load - low) / (high - low)
+        return table[low] + share * (table[high] - table[low])
+
+    def window(self, slew, load):
+        ramp = slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
+        return round(ramp + SETTLE_FACTOR * max(self._between(self.slowest, load), 0.0), 3)
+
+    def window_at_largest_load(self, slew):
+        ramp = slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
+        return round(ramp + SETTLE_FACTOR * max(self.slowest[LOADS[-1]], 0.0), 3)
+
+    def step(self, load):
+        return round(max(FINE_STEP, self._between(self.fastest, load) / STEP_DIVISOR), 4)
+
+
+@dataclass
+class Job:
+    cell: object
+    corner: Corner
+    folder: Path
+    deck: str
+    arc: Arc = None
+    points: tuple = ()
+    states: tuple = ()
+
+
+def _where(job, point):
+    return (f"{job.cell.name} at {job.corner.name}, arc {job.arc}, slew {point.slew:g} ns, load {point.load:g} pF")
+
+
+def measure_point(job, point, folder):
+    """Delays, slews and energies of both edges of one grid point, and the input's charge."""
+    cell, arc, vdd = job.cell, job.arc, job.corner.vdd
+    columns = spice.read_columns(folder / point.name, 3 + len(cell.outputs))
+    waves = [Wave.of(name, column) for name, column in
+             zip([arc.pin, *cell.outputs, "supply", "input"], columns)]
+    source = waves[0]
+    outputs = dict(zip(cell.outputs, waves[1:-2]))
+    supply = Wave(waves[-2].name, waves[-2].times, tuple(-v for v in waves[-2].values))
+    drive = waves[-1]
+    where = _where(job, point)
+    if abs(source.times[-1] - point.stop * 1e-9) > 1e-15 + 1e-6 * point.stop * 1e-9:
+        raise MeasureError(f"{where}: the run stops at {source.times[-1]:.4g} s, not at {point.stop:g} ns")
+
+    result = {}
+    for rising_input, (start, end) in zip((True, False), point.windows()):
+        start, end = start * 1e-9, end * 1e-9
+        found = source.crossings(measure.DELAY_LEVEL * vdd, rising_input, start, end)
+        if len(found) != 1:
+            raise MeasureError(f"{where}: the input crosses half the supply {len(found)} times in one edge")
+        switch = found[0]
+        edges = {}
+        charged = 0.0
+        for output, positive in arc.moves:
+            rising = rising_input == positive
+            edges[output] = (rising, measure.edge(outputs[output], vdd, rising, start, end, where))
+            charged += point.load * 1e-12 if rising else 0.0
+        energy = measure.switching_energy(supply, vdd, start, switch, end, charged)
+        drawn = measure.charge(drive, start, end)
+        result["rise" if rising_input else "fall"] = {
+            "outputs": {output: {"rising": rising, "delay": (e.time - switch) * 1e9, "slew": e.slew * 1e9}
+                        for output, (rising, e) in edges.items()},
+            "energy": energy * 1e12 / max(len(edges), 1),
+            "capacitance": (-drawn if rising_input else drawn) / vdd * 1e12,
+        }
+    return result
+
+
+def run_job(job):
+    run = spice.run(job.deck, job.folder)
+    if job.states:
+        currents = []
+        for index in range(len(job.states)):
+            (column,) = spice.read_columns(job.folder / f"state_{index}.txt", 1)
+            currents.append(-column[0][1])
+        return {"currents": currents, "seconds": run.seconds}
+    points = [measure_point(job, point, job.folder) for point in job.points]
+    return {"points": points, "seconds": run.seconds}
+
+
+def pool_size():
+    return len(os.sched_getaffinity(0))
+
+
+def _run_all(jobs, workers):
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        return list(pool.map(run_job, jobs))
+
+
+@dataclass
+class Plan:
+    cell: object
+    corner: Corner
+    netlist: Path
+    ports: tuple
+    folder: Path
+    arcs: list
+    estimates: dict = field(default_factory=dict)
+    transients: int = 0
+    seconds: float = 0.0
+
+    def job(self, arc, stage, points):
+        folder = self.folder / stage / arc.label
+        deck = transient_deck(self.cell, self.corner, self.netlist, self.ports, arc, points)
+        return Job(self.cell, self.corner, folder, deck, arc, tuple(points))
+
+
+def characterise(cells, corner_names, build=ROOT / "build", workers=None):
+    """Characterise cells at corners, and return one result for each corner and cell."""
+    workers = min(workers or pool_size(), pool_size())
+    chosen = [corner(name) for name in corner_names]
+    plans = []
+    for item in chosen:
+        for cell in cells:
+            netlist = build / "extracted" / f"{cell.name}.spice"
+            ports = netlist_ports(netlist, cell.name)
+            if sorted(ports) != sorted(cell.ports):
+                raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the cell's {' '.join(cell.ports)}")
+            plans.append(Plan(cell, item, netlist.resolve(), ports, build / "char" / item.name / cell.name, arcs(cell)))
+
+    # probe at the largest load, with a long window
+    probes = []
+    for plan in plans:
+        for arc in plan.arcs:
+            if arc.moves:
+                point = Point(SLEWS[0], LOADS[-1], PROBE_WINDOW, PROBE_STEP, "probe.txt")
+                probes.append((plan, arc, plan.job(arc, "probe_large", [point])))
+    leakage = [Job(plan.cell, plan.corner, plan.folder / "leakage",
+                   leakage_deck(plan.cell, plan.corner, plan.netlist, plan.ports, states(plan.cell)),
+                   states=tuple(states(plan.cell))) for plan in plans]
+    results = _run_all([job for _, _, job in probes] + leakage, workers)
+    for (plan, arc, job), result in zip(probes, results):
+        _estimate(plan, arc, LOADS[-1], result)
+    leakage_results = results[len(probes):]
+
+    # probe at the least load, which also gives each input's charge
+    probes = []
+    for plan in plans:
+        widest = max((plan.estimates[arc].window_at_largest_load(SLEWS[0]) for arc in plan.arcs if arc.moves),
+                     default=PROBE_WINDOW)
+        for arc in plan.arcs:
+            window = plan.estimates[arc].window_at_largest_load(SLEWS[0]) if arc.moves else widest
+            point = Point(SLEWS[CAPACITANCE_POINT[0]], LOADS[CAPACITANCE_POINT[1]], window, FINE_STEP, "probe.txt")
+            probes.append((plan, arc, plan.job(arc, "probe_small", [point])))
+    results = _run_all([job for _, _, job in probes], workers)
+    capacitance = {}
+    for (plan, arc, job), result in zip(probes, results):
+        if arc.moves:
+            _estimate(plan, arc, LOADS[0], result)
+        else:
+            plan.transients += 1
+            plan.seconds += result["seconds"]
+        capacitance.setdefault(id(plan), []).append((arc, result["points"][0]))
+
+    # sweep the grid, one process for each arc and side state
+    sweeps = []
+    for plan in plans:
+        for arc in plan.arcs:
+            if not arc.moves:
+                continue
+            estimate = plan.estimates[arc]
+            points = [Point(slew, load, estimate.window(slew, load), estimate.step(load), f"point_{i}_{j}.txt")
+                      for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)]
+            sweeps.append((plan, arc, plan.job(arc, "sweep", points)))
+    results = _run_all([job for _, _, job in sweeps], workers)
+
+    outcome = []
+    for index, plan in enumerate(plans):
+        swept = [(arc, result) for (owner, arc, _), result in zip(sweeps, results) if owner is plan]
+        for _, result in swept:
+            plan.transients += len(result["points"])
+            plan.seconds += result["seconds"]
+        outcome.append(summary(plan, swept, capacitance[id(plan)], leakage_results[index]))
+    return outcome
+
+
+def states(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def _estimate(plan, arc, load, result):
+    plan.transients += 1
+    plan.seconds += result["seconds"]
+    estimate = plan.estimates.setdefault(arc, Estimate())
+    point = result["points"][0]
+    for edge in (point["rise"], point["fall"]):
+        for figures in edge["outputs"].values():
+            estimate.add(load, figures["delay"], figures["slew"])
+
+
+def _table(points, key, output, rising):
+    rows = []
+    for i in range(len(SLEWS)):
+        row = []
+        for j in range(len(LOADS)):
+            point = points[i * len(LOADS) + j]
+            for edge in point.values():
+                figures = edge["outputs"].get(output)
+                if figures and figures["rising"] == rising:
+                    row.append(edge["energy"] if key == "energy" else figures[key])
+        rows.append(row)
+    return rows
+
+
+def summary(plan, swept, charges, leakage):
+    cell, item = plan.cell, plan.corner
+    timing = []
+    for arc, result in swept:
+        for output, positive in arc.moves:
+            entry = {"pin": arc.pin, "output": output, "side": dict(arc.side), "when": arc.when,
+                     "sense": "positive_unate" if positive else "negative_unate"}
+            for name, rising in (("rise", True), ("fall", False)):
+                entry[f"cell_{name}"] = _table(result["points"], "delay", output, rising)
+                entry[f"{name}_transition"] = _table(result["points"], "slew", output, rising)
+                entry[f"{name}_power"] = _table(result["points"], "energy", output, rising)
+            timing.append(entry)
+    capacitance = {}
+    for arc, point in charges:
+        pin = capacitance.setdefault(arc.pin, {"rise": [], "fall": []})
+        pin["rise"].append(point["rise"]["capacitance"])
+        pin["fall"].append(point["fall"]["capacitance"])
+    for pin, values in capacitance.items():
+        for edge, found in values.items():
+            if min(found) <= 0:
+                raise CharacteriseError(f"{cell.name} at {item.name}: pin {pin} draws no charge on its {edge}")
+    leakage_power = [{"state": state, "power": current * item.vdd * 1e9}
+                     for state, current in zip(states(cell), leakage["currents"])]
+    plan.seconds += leakage["seconds"]
+    return {"cell": cell.name, "corner": item.name, "process": item.process, "vdd": item.vdd, "temp": item.temp,
+            "slews": list(SLEWS), "loads": list(LOADS), "timing": timing, "capacitance": capacitance,
+            "leakage": leakage_power, "transients": plan.transients, "seconds": round(plan.seconds, 2)}
+
+
+def write(result, build=ROOT / "build"):
+    path = build / "char" / result["corner"] / result["cell"] / "result.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return path
+
+
+def read(cell, corner_name, build=ROOT / "build"):
+    path = build / "char" / corner_name / cell / "result.json"
+    if not path.is_file():
+        raise CharacteriseError(f"no characterisation of {cell} at {corner_name}: {path} is missing")
+    return json.loads(path.read_text())
+
+
+ERRORS = (CharacteriseError, MeasureError, SpiceError)
+
+
+COST_CELL = "um_maj3_gla_1"
+COST_REPEATS = 5
+COST_HOLD = 15.0
+COST_STEP = 0.1
+
+
+def cost_deck(corner, netlist, repeats):
+    """Two majority cells in a chain, 28 transistors, switched at the grid's slowest point."""
+    ramp = SLEWS[-1] / (measure.SLEW_HIGH - measure.SLEW_LOW)
+    stop = LEAD + 2 * (ramp + COST_HOLD)
+    lines = [f"* cost of one transient of 28 transistors at {corner.name}"]
+    lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
+    lines += [f".include {netlist}", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
+              f"VA A 0 PWL(0 0 {LEAD}n 0 {LEAD + ramp:.6g}n {{vdd}} {LEAD + ramp + COST_HOLD:.6g}n {{vdd}}"
+              f" {LEAD + 2 * ramp + COST_HOLD:.6g}n 0)", "VB B 0 0", "VC C 0 {vdd}",
+              f"xfirst A B C N VDD VSS {COST_CELL}", f"xsecond N B C X VDD VSS {COST_CELL}",
+              f"Cload X 0 {LOADS[-1]}p", ".control"]
+    lines += [f"tran {COST_STEP}n {stop:.6g}n 0 {COST_STEP}n", "destroy all"] * repeats
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transient_cost(corner_name, build=ROOT / "build"):
+    """Seconds of one transient, from runs of COST_REPEATS transients and of none."""
+    item = corner(corner_name)
+    netlist = build / "extracted" / f"{COST_CELL}.spice"
+    ports = netlist_ports(netlist, COST_CELL)
+    if ports != ("A", "B", "C", "X", "VDD", "VSS"):
+        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not A B C X VDD VSS")
+    folder = build / "char" / item.name / "cost"
+    empty = spice.run(cost_deck(item, netlist.resolve(), 0).replace(".control\n", ".control\nop\n"), folder / "none")
+    full = spice.run(cost_deck(item, netlist.resolve(), COST_REPEATS), folder / "repeated")
+    return (full.seconds - empty.seconds) / COST_REPEATS

@@ -1,0 +1,183 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umpire_adders import characterise, cells, cli, spice
+from umpire_adders.characterise import Arc, CharacteriseError, Estimate, Point
+from umpire_adders.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "extracted" / "um_maj3_gla_1.spice"
+MAJ3 = cells.get("um_maj3_gla_1")
+XOR = cells.Cell("um_xor2_case", ("A", "B"), {"X": "A ^ B"}, "um_xor2_case", "")
+
+
+def test_majority_has_two_arcs_for_each_input_and_both_positive():
+    found = characterise.arcs(MAJ3)
+    moving = [arc for arc in found if arc.moves]
+    assert len(found) == 12 and len(moving) == 6
+    assert {arc.when for arc in moving if arc.pin == "A"} == {"!B&C", "B&!C"}
+    assert all(arc.moves == (("X", True),) for arc in moving)
+
+
+def test_exclusive_or_changes_sense_with_its_side_input():
+    senses = {arc.when: arc.moves for arc in characterise.arcs(XOR) if arc.pin == "A"}
+    assert senses == {"!B": (("X", True),), "B": (("X", False),)}
+
+
+def test_corners_come_from_the_specification():
+    known = characterise.corners()
+    assert (known["tt"].vdd, known["tt"].temp, known["tt"].process) == (1.2, 25, "tt")
+    assert (known["ss"].vdd, known["ss"].temp, known["ss"].process) == (1.08, 125, "ss")
+    assert known["ss"].label == "ss_1p08V_125C"
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(CharacteriseError, match="cannot read the corners"):
+        characterise.corners(path)
+
+
+def test_decks_of_the_two_corners_differ_only_in_models_temperature_and_supply():
+    point = Point(0.0966, 0.0234, 2.0, 0.002, "point.txt")
+    arc = next(arc for arc in characterise.arcs(MAJ3) if arc.moves)
+    ports = MAJ3.ports
+    decks = [characterise.transient_deck(MAJ3, characterise.corner(name), NETLIST, ports, arc, [point]).splitlines()
+             for name in ("tt", "ss")]
+    assert len(decks[0]) == len(decks[1])
+    differ = [(a, b) for a, b in zip(*decks) if a != b]
+    kinds = sorted(a.split()[0] for a, _ in differ)
+    assert kinds == ["*", ".lib", ".param", ".temp"]
+    assert [line for line in decks[0] if line.startswith(".include")] == [f".include {NETLIST}"]
+    (tt_models, ss_models), = [(a, b) for a, b in differ if a.startswith(".lib")]
+    assert tt_models.endswith("cornerMOSlv.lib mos_tt") and ss_models.endswith("cornerMOSlv.lib mos_ss")
+    assert ".param vdd=1.08" in decks[1] and ".temp 125" in decks[1]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_estimate_keeps_the_slowest_and_the_fastest_edge_in_either_order(order):
+    edges = [(0.30, 0.02), (0.25, 0.08)]
+    estimate = Estimate()
+    for index in order:
+        estimate.add(0.001, *edges[index])
+    for index in order:
+        estimate.add(0.3, 1.0 + edges[index][0], edges[index][1] * 10)
+    assert estimate.slowest[0.001] == pytest.approx(0.33)
+    assert estimate.fastest[0.001] == pytest.approx(0.02)
+    assert estimate.step(0.001) == pytest.approx(0.0025)
+    ramp = 0.0186 / 0.6
+    assert estimate.window(0.0186, 0.3) == pytest.approx(round(ramp + 3 * 2.05, 3))
+
+
+def test_estimate_without_both_probes_fails():
+    estimate = Estimate()
+    estimate.add(0.3, 1.0, 1.0)
+    with pytest.raises(CharacteriseError, match="both ends"):
+        estimate.window(0.0186, 0.1)
+
+
+def _job(folder, arc, point):
+    corner = characterise.corner("tt")
+    return characterise.Job(MAJ3, corner, folder, "", arc, (point,))
+
+
+def _write_point(path, rows):
+    """A wrdata file: each vector's column follows its own copy of the time."""
+    lines = [" ".join(f"{time:.6e} {value:.6e}" for value in values) for time, values in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_output_that_never_moves_names_the_cell_arc_and_grid_point(tmp_path):
+    arc = Arc("A", (("B", 0), ("C", 1)), (("X", True),))
+    point = Point(0.0186, 0.001, 1.0, 0.01, "point_0_0.txt")
+    ramp = point.ramp * 1e-9
+    times = [0.0, 0.1e-9, 0.1e-9 + ramp, 1.1e-9 + ramp, 1.1e-9 + 2 * ramp, point.stop * 1e-9]
+    source = [0.0, 0.0, 1.2, 1.2, 0.0, 0.0]
+    _write_point(tmp_path / point.name, [(t, [a, 0.0, -1e-5, 0.0]) for t, a in zip(times, source)])
+    with pytest.raises(MeasureError, match=r"um_maj3_gla_1 at tt, arc A with B=0, C=1, slew 0.0186 ns, "
+                                           r"load 0.001 pF: X does not rise"):
+        characterise.measure_point(_job(tmp_path, arc, point), point, tmp_path)
+
+
+def test_run_that_stops_early_fails(tmp_path):
+    arc = Arc("A", (("B", 0), ("C", 1)), (("X", True),))
+    point = Point(0.0186, 0.001, 1.0, 0.01, "point_0_0.txt")
+    _write_point(tmp_path / point.name, [(0.0, [0.0, 0.0, 0.0, 0.0]), (1e-9, [0.0, 0.0, 0.0, 0.0])])
+    with pytest.raises(MeasureError, match="the run stops at"):
+        characterise.measure_point(_job(tmp_path, arc, point), point, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise.netlist_ports(tmp_path / "absent.spice", "um_maj3_gla_1")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="has no subcircuit um_maj3_gla_1"):
+        characterise.netlist_ports(path, "um_maj3_gla_1")
+
+
+def _build_with_netlist(tmp_path):
+    assert NETLIST.is_file(), "the extracted netlist is needed; run make extract"
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(NETLIST, build / "extracted")
+    return build
+
+
+def _characterise(tmp_path, build, capsys, *extra):
+    out = tmp_path / "lib"
+    status = cli.main(["characterise", "--build", str(build), "--out", str(out), *extra])
+    return status, capsys.readouterr(), out
+
+
+def _views():
+    return {path: path.read_bytes() for path in (ROOT / "views").rglob("*") if path.is_file()}
+
+
+def test_unknown_corner_fails_and_writes_nothing(tmp_path, capsys):
+    views = _views()
+    status, printed, out = _characterise(tmp_path, tmp_path / "build", capsys, "--corner", "nocorner")
+    assert status == 1
+    assert printed.err == "umpire-adders: unknown corner nocorner; the specification names tt, ss\n"
+    assert not out.exists() and _views() == views
+
+
+def test_missing_extracted_netlist_fails_and_writes_nothing(tmp_path, capsys):
+    views = _views()
+    status, printed, out = _characterise(tmp_path, tmp_path / "build", capsys, "--corner", "tt")
+    assert status == 1
+    assert "no extracted netlist" in printed.err and printed.err.count("\n") == 1
+    assert not out.exists() and _views() == views
+
+
+def test_failing_ngspice_run_fails_and_writes_nothing(tmp_path, capsys, monkeypatch):
+    build = _build_with_netlist(tmp_path)
+    monkeypatch.setattr(spice, "model_lines", lambda process, vdd, temp: [".lib nomodels.lib mos_tt"])
+    views = _views()
+    status, printed, out = _characterise(tmp_path, build, capsys, "--corner", "tt", "--jobs", "2")
+    assert status == 1
+    assert printed.err.startswith("umpire-adders: ") and "ngspice.log" in printed.err
+    assert printed.err.count("\n") == 1
+    assert not out.exists() and _views() == views
+
+
+def test_output_that_does_not_settle_in_its_window_fails_and_writes_nothing(tmp_path, capsys, monkeypatch):
+    build = _build_with_netlist(tmp_path)
+    monkeypatch.setattr(characterise, "PROBE_WINDOW", 0.05)
+    views = _views()
+    status, printed, out = _characterise(tmp_path, build, capsys, "--corner", "tt", "--jobs", "2")
+    assert status == 1
+    assert "um_maj3_gla_1 at tt, arc " in printed.err and "slew 0.0186 ns, load 0.3 pF" in printed.err
+    assert "does not" in printed.err
+    assert not out.exists() and _views() == views
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run("* empty\n.end\n", tmp_path)

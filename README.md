@@ -4,12 +4,12 @@ umpire-adders is a cell library for IHP SG13G2 and the Python tool that builds i
 
 ## Commands
 
-    make          # the main job: set-up, then draw, extract and abstract every cell and route the tour block
+    make          # the main job: set-up, then draw, extract, characterise and abstract every cell and route the tour block
     make test     # the tests: pytest, then the sign-off run
 
-The Makefile runs the project's command, `umpire-adders` (declared in pyproject.toml, run from `src/` as `python -m umpire_adders.cli`), whose subcommands follow the flow: `draw`, `extract`, `views` (or `lef` and `verilog` alone), `tour`, and `rules`, which holds the rule table to the kit's DRC deck.
+The Makefile runs the project's command, `umpire-adders` (declared in pyproject.toml, run from `src/` as `python -m umpire_adders.cli`), whose subcommands follow the flow: `draw`, `extract`, `characterise` (ngspice on the extracted netlists, then Liberty at tt and ss), `views` (or `lef` and `verilog` alone), `tour`, `cost`, which times one transient, and `rules`, which holds the rule table to the kit's DRC deck.
 
-Both commands do all their own set-up on a fresh machine. `make` creates a Python environment in `.venv` (gdstk, klayout, pytest) from `$PYTHON_EXE`, or from `python3` where that is not set. `make update-views` copies the LEF and Verilog views just built into `views/`, where they are committed.
+Both commands do all their own set-up on a fresh machine. `make` creates a Python environment in `.venv` (gdstk, klayout, pytest) from `$PYTHON_EXE`, or from `python3` where that is not set. `make update-views` copies the LEF and Liberty views just built into `views/`, where they are committed, and writes the Verilog models again from the typical Liberty, because their specify delays come from its tables.
 
 ## Tools
 
@@ -19,7 +19,7 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell | function | state |
 |---|---|---|
-| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF and Verilog, routed in the tour block, no Liberty yet |
+| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block |
 
 Every cell of the plan that is not built yet has a `plan:` row in `signoff/pending`.
 
@@ -29,9 +29,9 @@ Every cell of the plan that is not built yet has a `plan:` row in `signoff/pendi
 |---|---|
 | rules/sg13g2.toml | the rule table, the row template and the GDS layers |
 | cells/ | hand-written schematics, the source of every device size |
-| src/umpire_adders/ | rules, template, layout primitives, generators, LEF and Verilog writers, command line |
-| views/lef, views/verilog | committed views, each naming its generator |
+| src/umpire_adders/ | rules, template, layout primitives, generators, LEF, Liberty and Verilog writers, characteriser, benches, command line |
+| views/lef, views/lib, views/verilog | committed views, each naming its generator |
 | blocks/ | the tour block and its flow configuration |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | the row template, the rule table, the tour block, the design review table and the CI budget |
+| doc/ | the row template, the rule table, characterisation, the tour block, the design review table and the CI budget |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
