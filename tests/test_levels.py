@@ -37,7 +37,7 @@ def _rest(one_high, two_high, none=1.1, all_high=0.05):
 
 
 def test_reads_every_state(cell, table):
-    states = levels.parse_states((CASES / "run.log").read_text(), cell, table)
+    states = levels.parse_states((CASES / "run_output.txt").read_text(), cell, table)
     assert list(states) == ["000", "001", "010", "011", "100", "101", "110", "111"]
     assert states["000"] == {"q": 1.13154, "x": 5.37076e-08, "idd": -1.42155e-05}
     assert states["110"]["x"] == 1.2
@@ -45,12 +45,12 @@ def test_reads_every_state(cell, table):
 
 def test_missing_state_fails(cell, table):
     with pytest.raises(levels.BenchError, match="no line for state 101"):
-        levels.parse_states((CASES / "missing.log").read_text(), cell, table)
+        levels.parse_states((CASES / "missing_output.txt").read_text(), cell, table)
 
 
 def test_garbled_number_fails(cell, table):
     with pytest.raises(levels.BenchError, match="idd of state 110 is -nan"):
-        levels.parse_states((CASES / "garbled.log").read_text(), cell, table)
+        levels.parse_states((CASES / "garbled_output.txt").read_text(), cell, table)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -65,8 +65,8 @@ def test_bad_state_line_fails(cell, table, line, message):
 
 def test_ngspice_error_fails():
     with pytest.raises(levels.BenchError, match="no such vector x1.d"):
-        levels.check_errors((CASES / "error.log").read_text())
-    levels.check_errors((CASES / "run.log").read_text())
+        levels.check_errors((CASES / "error_output.txt").read_text())
+    levels.check_errors((CASES / "run_output.txt").read_text())
 
 
 def test_threshold_between_sweep_points(table):

@@ -1,6 +1,7 @@
 import itertools
 import json
 import os
+import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -299,6 +300,10 @@ def characterise(cells, corner_names, build=ROOT / "build", workers=None):
             if sorted(ports) != sorted(cell.ports):
                 raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the cell's {' '.join(cell.ports)}")
             plans.append(Plan(cell, item, netlist.resolve(), ports, build / "char" / item.name / cell.name, arcs(cell)))
+
+    # a waveform left by an earlier run must never stand in for one that this run failed to write
+    for plan in plans:
+        shutil.rmtree(plan.folder, ignore_errors=True)
 
     # probe at the largest load, with a long window
     probes = []
