@@ -28,7 +28,7 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route of this landing (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the four um_maj3_gla_1 cells to the carry-out register, 1.69 ns with about 0.34 ns a cell, and meets the 5 ns clock with 3.37 ns of slack.
+In the route that CI made at commit 6fbfbbe (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the four um_maj3_gla_1 cells to the carry-out register, 1.69 ns with about 0.34 ns a cell, and meets the 5 ns clock with 3.37 ns of slack.
 
 Limits of the present block
 ---------------------------
