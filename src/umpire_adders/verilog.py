@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from .liberty import LibertyError, table_values
 
 GENERATOR = "umpire_adders.verilog"
@@ -66,7 +64,3 @@ def model(cell, library):
     lines += [""] + specify(cell, library)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
-
-
-def write(path, cell, library):
-    Path(path).write_text(model(cell, library))
