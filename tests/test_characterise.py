@@ -117,7 +117,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_netlist_without_the_cell_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt other A Y VDD VSS\n.ends\n")
-    with pytest.raises(CharacteriseError, match="has no subcircuit um_maj3_gla_1"):
+    with pytest.raises(CharacteriseError, match="has no subckt um_maj3_gla_1"):
         characterise.netlist_ports(path, "um_maj3_gla_1")
 
 

@@ -102,11 +102,10 @@ def netlist_ports(path, name):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"no extracted netlist {path}; run the extract step first")
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            return tuple(fields[2:])
-    raise CharacteriseError(f"{path} has no subcircuit {name}")
+    try:
+        return spice.subckt_ports(path.read_text(), name)
+    except SpiceError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
 
 
 @dataclass(frozen=True)
@@ -184,13 +183,16 @@ class Estimate:
         share = (load - low) / (high - low)
         return table[low] + share * (table[high] - table[low])
 
-    def window(self, slew, load):
+    @staticmethod
+    def _hold(slew, slowest):
         ramp = slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
-        return round(ramp + SETTLE_FACTOR * max(self._between(self.slowest, load), 0.0), 3)
+        return round(ramp + SETTLE_FACTOR * max(slowest, 0.0), 3)
+
+    def window(self, slew, load):
+        return self._hold(slew, self._between(self.slowest, load))
 
     def window_at_largest_load(self, slew):
-        ramp = slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
-        return round(ramp + SETTLE_FACTOR * max(self.slowest[LOADS[-1]], 0.0), 3)
+        return self._hold(slew, self.slowest[LOADS[-1]])
 
     def step(self, load):
         return round(max(FINE_STEP, self._between(self.fastest, load) / STEP_DIVISOR), 4)

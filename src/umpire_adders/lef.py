@@ -159,15 +159,21 @@ def read_pins(text, macro):
     return pins
 
 
+def macro_size(text, macro):
+    """The SIZE of a MACRO, in um."""
+    size = re.search(rf"^MACRO\s+{re.escape(macro)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;",
+                     text, re.S | re.M)
+    if not size:
+        raise LefError(f"no SIZE for MACRO {macro} in the LEF")
+    return float(size.group(1)), float(size.group(2))
+
+
 def access_problems(text, macro, template, table):
     """Signal pins that cover no pin-grid crossing with room for a Via1 landing."""
     r = table.nm
     short = r("via1_size") + 2 * r("via1_metal1_enclosure")
     long = r("via1_size") + 2 * r("via1_metal1_endcap")
-    size = re.search(rf"^MACRO\s+{macro}\s*$.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S | re.M)
-    if not size:
-        raise LefError(f"no SIZE for MACRO {macro} in the LEF")
-    width = round(float(size.group(1)) * 1000)
+    width = round(macro_size(text, macro)[0] * 1000)
     problems = []
     for name, rects in read_pins(text, macro).items():
         if name in SUPPLIES:

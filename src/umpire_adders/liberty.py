@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import lef
 from .rules import ROOT
 
 GENERATOR = "umpire_adders.liberty"
@@ -43,10 +44,11 @@ def cell_area(name, folder=LEF):
     path = Path(folder) / f"{name}.lef"
     if not path.is_file():
         raise LibertyError(f"no LEF view {path}, which gives the cell's area")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise LibertyError(f"{path} has no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
+    try:
+        width, height = lef.macro_size(path.read_text(), name)
+    except lef.LefError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    return width * height
 
 
 def _index(values):

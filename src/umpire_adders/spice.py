@@ -79,6 +79,36 @@ def run(deck, folder):
     return run_file(folder, "deck.sp")
 
 
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_span(lines, name):
+    """The index of the .subckt line of name and of its .ends."""
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise SpiceError(f"the netlist has no subckt {name}")
+    end = next((i for i in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise SpiceError(f"subckt {name} has no .ends")
+    return start, end
+
+
+def subckt_ports(text, name):
+    lines = logical_lines(text)
+    start, _ = subckt_span(lines, name)
+    return tuple(port for port in lines[start].split()[2:] if "=" not in port)
+
+
 def read_columns(path, count):
     """A wrdata file as `count` vectors, each a list of (time, value)."""
     path = Path(path)

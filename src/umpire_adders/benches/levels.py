@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, rules, spice
+from .. import cells, lef, rules, spice
 
 BAND = 0.1
 SWEEP_STEP = 0.001
@@ -64,33 +64,15 @@ def number(text, what):
     return value
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt_span(lines, name):
-    """The index of the .subckt line of name and of its .ends."""
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
-    if start is None:
-        raise BenchError(f"the netlist has no subckt {name}")
-    end = next((i for i in range(start + 1, len(lines))
-                if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
-    if end is None:
-        raise BenchError(f"subckt {name} has no .ends")
-    return start, end
+    try:
+        return spice.subckt_span(lines, name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def subckt_ports(text, name):
-    lines = logical_lines(text)
-    start, _ = subckt_span(lines, name)
-    return [port for port in lines[start].split()[2:] if "=" not in port]
+    return list(spice.subckt_ports(text, name))
 
 
 def forced_netlist(text, name, node):
@@ -99,7 +81,7 @@ def forced_netlist(text, name, node):
     The rest levels and the forced sweep then come from one parse of the netlist, and so from one
     draw of mismatch; a second netlist would draw its own.
     """
-    lines = logical_lines(text)
+    lines = spice.logical_lines(text)
     start, end = subckt_span(lines, name)
     nets = {token.lower() for line in lines[start + 1:end]
             if line.strip() and not line.lstrip().startswith("*")
@@ -270,14 +252,11 @@ def output_errors(settled, cell, vdd):
 
 def cell_width(path, name):
     try:
-        text = Path(path).read_text()
+        width, _ = lef.macro_size(Path(path).read_text(), name)
     except OSError:
         raise BenchError(f"cannot read {path}") from None
-    size = re.search(rf"^MACRO\s+{re.escape(name)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;",
-                     text, re.S | re.M)
-    if not size:
-        raise BenchError(f"no SIZE for MACRO {name} in {path}")
-    width = number(size.group(1), f"the width of {name}")
+    except lef.LefError as error:
+        raise BenchError(f"{path}: {error}") from None
     if width <= 0:
         raise BenchError(f"{name} is {width} um wide")
     return width
