@@ -159,7 +159,7 @@ def test_failing_ngspice_run_fails_and_writes_nothing(tmp_path, capsys, monkeypa
     build = _build_with_netlist(tmp_path)
     monkeypatch.setattr(spice, "model_lines", lambda process, vdd, temp: [".lib nomodels.lib mos_tt"])
     views = _views()
-    status, printed, out = _characterise(tmp_path, build, capsys, "--corner", "tt", "--jobs", "2")
+    status, printed, out = _characterise(tmp_path, build, capsys, "um_maj3_gla_1", "--corner", "tt", "--jobs", "2")
     assert status == 1
     assert printed.err.startswith("umpire-adders: ") and "ngspice.log" in printed.err
     assert printed.err.count("\n") == 1
@@ -170,7 +170,7 @@ def test_output_that_does_not_settle_in_its_window_fails_and_writes_nothing(tmp_
     build = _build_with_netlist(tmp_path)
     monkeypatch.setattr(characterise, "PROBE_WINDOW", 0.05)
     views = _views()
-    status, printed, out = _characterise(tmp_path, build, capsys, "--corner", "tt", "--jobs", "2")
+    status, printed, out = _characterise(tmp_path, build, capsys, "um_maj3_gla_1", "--corner", "tt", "--jobs", "2")
     assert status == 1
     assert "um_maj3_gla_1 at tt, arc " in printed.err and "slew 0.0186 ns, load 0.3 pF" in printed.err
     assert "does not" in printed.err

@@ -17,7 +17,7 @@ def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, com
     path = CASES / case / "um_maj3_gla_1.cdl"
     monkeypatch.setattr(cells.Cell, "schematic", property(lambda cell: path))
     out = tmp_path / "out"
-    args = [command, "--out", str(out)]
+    args = [command, "um_maj3_gla_1", "--out", str(out)]
     if command == "lef":
         args += ["--gds", str(tmp_path / "gds")]
 

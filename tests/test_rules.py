@@ -113,6 +113,20 @@ def test_deck_kinds_are_read_from_descriptions():
     assert found["offgrid"] == ("exact", None)
 
 
+def test_metal_rules_written_in_a_loop_are_named_for_each_metal():
+    found = rules.deck_rules(CASES / "deck")
+    assert found["M2.a"] == ("min", None)
+    assert found["M3.a"] == ("min", None)
+    assert "M4.a" not in found
+    assert not any("#{" in name for name in found)
+
+
+def test_metal_rule_outside_a_loop_is_not_named(tmp_path):
+    (tmp_path / "loose.drc").write_text(
+        'mn_a_l.output("M#{met_no}.a", "Min. Metal#{met_no} width: #{mn_a_value} um.")\n')
+    assert not any(name.startswith("M") for name in rules.deck_rules(tmp_path))
+
+
 def _against_case_deck(entry):
     values = rules.deck_values(CASES / "deck" / "values.json")
     found = rules.deck_rules(CASES / "deck")

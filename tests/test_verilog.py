@@ -1,3 +1,5 @@
+import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -28,17 +30,23 @@ def test_unknown_cell_fails():
         cells.get("nocell")
 
 
+def _specify_delays(text):
+    return [float(value) for pair in re.findall(r"\) = \(([\d.]+), ([\d.]+)\);", text) for value in pair]
+
+
 @pytest.mark.parametrize("name", cells.names())
 def test_model_simulates_to_the_function(name, tmp_path):
     cell = cells.get(name)
     assert shutil.which("iverilog"), "iverilog is needed to simulate the models"
     library = liberty.read(liberty.library_path(LIBRARIES, characterise.corner("tt")))
     (tmp_path / "model.v").write_text(verilog.model(cell, library))
+    # each state is held longer than the slowest specify delay before its outputs are read
+    settle = math.ceil(max(_specify_delays(verilog.model(cell, library)))) + 1
     checks = []
     for values, outputs in cell.truth_table():
         drive = " ".join(f"{pin} = 1'b{value};" for pin, value in values.items())
         for output, expected in outputs.items():
-            checks.append(f"    {drive} #1 if ({output} !== 1'b{expected}) begin $display(\"MISMATCH {output} {values}\"); errors = errors + 1; end")
+            checks.append(f"    {drive} #{settle} if ({output} !== 1'b{expected}) begin $display(\"MISMATCH {output} {values}\"); errors = errors + 1; end")
     ports = ", ".join(f".{p}({p})" for p in list(cell.inputs) + list(cell.outputs))
     bench = ["module bench;", f"  reg {', '.join(cell.inputs)};", f"  wire {', '.join(cell.outputs)};",
              "  integer errors = 0;", f"  {cell.name} dut ({ports});", "  initial begin", *checks,

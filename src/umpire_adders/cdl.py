@@ -32,10 +32,12 @@ class Subckt:
     name: str
     ports: list
     devices: dict = field(default_factory=dict)
+    where: str = ""
 
     def device(self, name):
         if name not in self.devices:
-            raise CdlError(f"{self.name} has no device {name}")
+            place = f"{self.where}: " if self.where else ""
+            raise CdlError(f"{place}{self.name} has no device {name}")
         return self.devices[name]
 
     def nets(self):
@@ -86,7 +88,7 @@ def parse(text, source="CDL"):
                 raise CdlError(f"{where}: .SUBCKT inside {current.name}")
             if len(words) < 2:
                 raise CdlError(f"{where}: .SUBCKT has no name")
-            current = Subckt(words[1], [w for w in words[2:] if "=" not in w])
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w], where=where)
             opened = where
         elif head == ".ENDS":
             if not current:

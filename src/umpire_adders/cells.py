@@ -55,6 +55,8 @@ MAJ3 = "(A & B) | (A & C) | (B & C)"
 
 LIBRARY = {
     cell.name: cell for cell in [
+        Cell("um_fa_gla_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
+             "um_fa_gla", "full adder from a quaternary ganged node"),
         Cell("um_maj3_gla_1", ("A", "B", "C"), {"X": MAJ3}, "um_maj3_gla",
              "3-input majority from a quaternary ganged node"),
     ]

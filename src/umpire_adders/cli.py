@@ -35,7 +35,7 @@ def draw(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for cell in _cells(args.cells):
-        schematic = cdl.load(cell.schematic)
+        schematic = cdl.load(cell.schematic, cell.name)
         canvas = generators.get(cell.name)(schematic, table, row)
         canvas.write(out / f"{cell.name}.gds")
         print(f"drew {cell.name}: {canvas.width / 1000:.2f} by {row.height / 1000:.2f} um")
@@ -48,7 +48,7 @@ def abstract(args):
     out.mkdir(parents=True, exist_ok=True)
     for cell in _cells(args.cells):
         path = out / f"{cell.name}.lef"
-        text = lef.render(Path(args.gds) / f"{cell.name}.gds", cdl.load(cell.schematic), cell, table)
+        text = lef.render(Path(args.gds) / f"{cell.name}.gds", cdl.load(cell.schematic, cell.name), cell, table)
         problems = lef.access_problems(text, cell.name, row, table)
         if problems:
             path.unlink(missing_ok=True)

@@ -99,6 +99,34 @@ class Canvas:
         half = width // 2
         return self.m1(x - half, min(y0, y1), x - half + width, max(y0, y1))
 
+    def m2(self, x0, y0, x1, y1):
+        return self.rect("Metal2", x0, y0, x1, y1)
+
+    def via1(self, x, y):
+        """A Via1 at (x, y) with its Metal1 landing, endcaps above and below, and a square Metal2
+        landing; returns the Metal1 landing."""
+        r = self.r
+        size = r("via1_size")
+        self.box("Via1", around(x, y, size, size))
+        metal2 = size + 2 * r("via1_metal2_endcap")
+        self.box("Metal2", around(x, y, metal2, metal2))
+        return self.box("Metal1", around(x, y, size + 2 * r("via1_metal1_enclosure"),
+                                         size + 2 * r("via1_metal1_endcap")))
+
+    def via1_metal1_half_height(self):
+        return (self.r("via1_size") + 2 * self.r("via1_metal1_endcap")) // 2
+
+    def via1_metal2_half(self):
+        return (self.r("via1_size") + 2 * self.r("via1_metal2_endcap")) // 2
+
+    def jumper(self, y, x0, x1):
+        """A Metal2 wire at height y between Via1 landings at x0 and x1, for a net that must cross
+        Metal1 that no poly can pass under."""
+        self.via1(x0, y)
+        self.via1(x1, y)
+        half = self.r("metal2_width") // 2
+        return self.m2(min(x0, x1), y - half, max(x0, x1), y - half + self.r("metal2_width"))
+
     def pin_pad(self, net, x, y, width=None, height=None):
         """A pin over the track crossing (x, y), with room for a Via1 landing in either direction."""
         if x % self.t.pitch_x or y % self.t.pitch_y:
@@ -151,11 +179,13 @@ class Canvas:
 
 @dataclass(frozen=True)
 class D:
-    """A contacted diffusion column: the net of its NMOS and PMOS diffusion, None where there is none."""
+    """A contacted diffusion column: the net of its NMOS and PMOS diffusion, None where there is none.
+    A row named in bare keeps its diffusion between the two gates and has no contact."""
 
     n: str | None
     p: str | None
     name: str | None = None
+    bare: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -167,7 +197,14 @@ class G:
     name: str | None = None
 
 
-BREAK = "break"
+@dataclass(frozen=True)
+class Break:
+    """A gap between two islands of diffusion, extra nm wider than the Activ space needs."""
+
+    extra: int = 0
+
+
+BREAK = Break()
 ROWS = ("n", "p")
 
 
@@ -187,7 +224,7 @@ class Stack:
     def __getitem__(self, name):
         """The index of the column given that name."""
         for index, slot in enumerate(self.slots):
-            if slot != BREAK and slot.name == name:
+            if not isinstance(slot, Break) and slot.name == name:
                 return index
         raise LayoutError(f"{self.c.name}: no column is named {name}")
 
@@ -213,11 +250,16 @@ class Stack:
         if not self.slots or not isinstance(self.slots[0], D) or not isinstance(self.slots[-1], D):
             raise LayoutError(f"{self.c.name}: a stack starts and ends with a diffusion column")
         for index, slot in enumerate(self.slots):
-            if slot == BREAK:
+            if isinstance(slot, Break):
                 if not isinstance(self.slots[index - 1], D) or not isinstance(self.slots[index + 1], D):
                     raise LayoutError(f"{self.c.name}: a break stands between diffusion columns")
                 continue
             if isinstance(slot, D):
+                for row in slot.bare:
+                    beside = [self.slots[i] for i in (index - 1, index + 1) if 0 <= i < len(self.slots)]
+                    if len(beside) < 2 or not all(isinstance(b, G) and getattr(b, row) for b in beside):
+                        raise LayoutError(f"{self.c.name}: diffusion column {index} is left bare in its {row} row "
+                                          f"without a device on each side")
                 continue
             if not isinstance(slot, G):
                 raise LayoutError(f"{self.c.name}: cannot place {slot!r}")
@@ -294,9 +336,9 @@ class Stack:
         x[0] = self.edge_margin() + self._end()
         for index in range(1, len(self.slots)):
             before, slot = self.slots[index - 1], self.slots[index]
-            if slot == BREAK:
-                x[index] = x[index - 1] + self._end() + r("activ_space") // 2
-            elif before == BREAK:
+            if isinstance(slot, Break):
+                x[index] = x[index - 1] + self._end() + r("activ_space") // 2 + slot.extra
+            elif isinstance(before, Break):
                 x[index] = x[index - 1] + r("activ_space") - r("activ_space") // 2 + self._end()
             elif isinstance(slot, G) or isinstance(before, G):
                 gate, column = (index, index - 1) if isinstance(slot, G) else (index - 1, index)
@@ -315,7 +357,7 @@ class Stack:
         """Move the island that holds column index right, by less than one pitch, until the column
         stands on a vertical track, so that a pin can sit on the column itself. The space before
         the island only grows, so every rule between islands still holds."""
-        start = max((i + 1 for i in range(index) if self.slots[i] == BREAK), default=0)
+        start = max((i + 1 for i in range(index) if isinstance(self.slots[i], Break)), default=0)
         shift = -self.x[index] % pitch
         for i in range(start, len(self.slots)):
             self.x[i] += shift
@@ -356,7 +398,7 @@ class Stack:
         for index, slot in enumerate(self.slots):
             if isinstance(slot, D):
                 for row in ROWS:
-                    if getattr(slot, row):
+                    if getattr(slot, row) and row not in slot.bare:
                         self._draw_contacts(index, row)
 
     def _draw_gate(self, index):
@@ -421,6 +463,11 @@ class Stack:
     def strip(self, index, row):
         return self.strips[(index, row)]
 
+    def through(self, index):
+        """Metal1 joining the NMOS and PMOS contacts of a diffusion column."""
+        n, p = self.strip(index, "n"), self.strip(index, "p")
+        return self.c.m1(n.x0, n.y0, n.x1, p.y1)
+
     def gate_contact(self, index, y, dx=0):
         """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1."""
         c, r = self.c, self.c.r
@@ -437,10 +484,19 @@ class Stack:
         height = size + 2 * r("metal1_cont_endcap")
         return c.box("Metal1", around(xc, y, width, height))
 
+    def metal_half(self):
+        """Half the width of a contact's Metal1 or of a strip, whichever is wider."""
+        r = self.c.r
+        return max(r("cont_size") // 2 + r("metal1_cont_enclosure"), r("metal1_width") // 2)
+
+    def gate_length(self, index):
+        """The longest gate of a gate column, which bounds its poly on either side."""
+        return max(d.l_nm for d in self.devices(index).values() if d)
+
     def clear_of_right(self, index):
         """The least shift left that keeps a gate contact's Metal1 clear of a strip in the next column."""
         r = self.c.r
-        half = max(r("cont_size") // 2 + r("metal1_cont_enclosure"), r("metal1_width") // 2)
+        half = self.metal_half()
         limit = self.x[index + 1] - half - r("metal1_space") - half
         return min(0, limit - self.x[index])
 

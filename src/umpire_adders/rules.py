@@ -133,6 +133,17 @@ def entry_lines(path):
 
 
 OUTPUT = re.compile(r"""output\(\s*['"]([^'"]+)['"]\s*,\s*['"]([^'"]*)['"]""", re.S)
+METAL_LOOP = re.compile(r"mets_lay\s*=\s*\[([^\]]*)\].*?metal_start_index\s*=\s*(\d+)", re.S)
+
+
+def metal_numbers(text):
+    """The metal numbers over which a deck file repeats its M#{met_no} rules, if it loops."""
+    found = METAL_LOOP.search(text)
+    if not found:
+        return []
+    count = len([name for name in found.group(1).split(",") if name.strip()])
+    start = int(found.group(2))
+    return list(range(start, start + count))
 
 
 def deck_rules(folder=None):
@@ -147,7 +158,15 @@ def deck_rules(folder=None):
         text = path.read_text(errors="replace")
         if "_Offgrid" in text:
             offgrid = True
+        pairs = []
         for name, description in OUTPUT.findall(text):
+            if "#{met_no}" in name:
+                # the metal rules are written once in a loop over Metal2 to Metal5
+                pairs += [(name.replace("#{met_no}", str(n)), description.replace("#{met_no}", str(n)))
+                          for n in metal_numbers(text)]
+            else:
+                pairs.append((name, description))
+        for name, description in pairs:
             if "#{" in name:
                 continue
             lowered = description.lower()

@@ -1,8 +1,9 @@
 from ..cells import CellError
-from . import maj3_gla
+from . import fa_gla, maj3_gla
 
 GENERATORS = {
     "um_maj3_gla_1": maj3_gla.draw,
+    "um_fa_gla_1": fa_gla.draw,
 }
 
 

@@ -24,10 +24,6 @@ def draw(schematic, table=None, template=None):
     x = stack.x
     pad_width = canvas.pad_width_for_area()
 
-    def through(index):
-        n, p = stack.strip(index, "n"), stack.strip(index, "p")
-        return canvas.m1(n.x0, n.y0, n.x1, p.y1)
-
     def input_pin(net, index, y, side):
         grid_x = (x[index] // pitch + (side == "right")) * pitch
         stack.gate_contact(index, y, dx=grid_x - x[index])
@@ -40,8 +36,8 @@ def draw(schematic, table=None, template=None):
 
     # Q: both ganged columns, INV_x and INV_e joined in poly over the supply column between them
     q_left, q_tap = stack["q_left"], stack["q_tap"]
-    through(q_left)
-    through(stack["q_right"])
+    stack.through(q_left)
+    stack.through(stack["q_right"])
     stack.poly_bridge(stack["x"], stack["e"], middle)
     stack.gate_contact(stack["x"], middle, dx=x[q_tap] - x[stack["x"]])
     canvas.hwire(middle, x[q_left], x[q_tap])
@@ -49,13 +45,13 @@ def draw(schematic, table=None, template=None):
 
     # E to the first restoring inverter, EN to the output inverter
     for source, gate in (("e_out", "restore"), ("en_out", "output")):
-        through(stack[source])
+        stack.through(stack[source])
         dx = stack.clear_of_right(stack[gate])
         stack.gate_contact(stack[gate], middle, dx=dx)
         canvas.hwire(middle, x[stack[source]], x[stack[gate]] + dx)
 
     # output, on its own column
     x_out = stack["x_out"]
-    through(x_out)
+    stack.through(x_out)
     canvas.pin_pad("X", x[x_out], bottom)
     return canvas

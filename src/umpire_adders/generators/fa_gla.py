@@ -1,0 +1,130 @@
+from ..layout import BREAK, Break, D, G, Canvas, LayoutError, Stack
+
+
+def slots(tunnel=BREAK):
+    return [
+        D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
+        D("VSS", "VDD"), G("MNC", "MPC", name="c"), D("Q", "Q", name="q_right"), G("MNX", "MPX", name="x"),
+        D("VSS", "VDD", name="q_tap"), G("MND", "MPD", name="d"), D("D", "D", name="d_out"),
+        BREAK,
+        D("F", "F", name="f_out"), G("MNF", "MPF", name="f"), D("VSS", "VDD"), G("MNE", "MPE", name="e"),
+        D("E", "E", name="e_out"),
+        tunnel,
+        D("EN", "EN", name="en_out"), G("MNEN", "MPEN", name="en"), D("VSS", "VDD"), G("MNCO", "MPCO", name="co"),
+        D("CO", "CO", name="co_out"),
+        BREAK,
+        D("VSS", "SP1", name="s0"), G("MNSE", "MPSE", name="se"), D("SN1", "VDD", name="s2", bare=("n",)),
+        G("MNSD", "MPSD", name="sd"), D("SN", "SP1", name="s4"), G("MNSF", "MPSF", name="sf"),
+        D("VSS", "SN", name="s6"),
+        BREAK,
+        D("VSS", "VDD"), G("MNS", "MPS", name="s"), D("S", "S", name="s_out"),
+    ]
+
+
+def tunnel_window(stack):
+    """Where the contact that feeds INV_en from E may stand: clear of INV_e's gate in poly and
+    of the EN column in Metal1. The pad sits in the gap between the E and EN columns."""
+    r, x = stack.c.r, stack.x
+    pad = r("cont_size") + 2 * r("cont_poly_enclosure")
+    gate = stack["e"]
+    low = x[gate] + stack.gate_length(gate) // 2 + r("poly_space") + pad // 2
+    high = x[stack["en_out"]] - 2 * stack.metal_half() - r("metal1_space")
+    grid = stack.c.grid
+    return -(-low // grid) * grid, high
+
+
+def build(schematic, table, template):
+    canvas = Canvas(schematic.name, table, template)
+    stack = Stack(canvas, schematic, slots())
+    low, high = tunnel_window(stack)
+    if low > high:
+        # the gap before EN grows until the contact fits between INV_e's gate and the EN column
+        canvas = Canvas(schematic.name, table, template)
+        stack = Stack(canvas, schematic, slots(Break(extra=low - high)))
+    return canvas, stack
+
+
+def draw(schematic, table=None, template=None):
+    canvas, stack = build(schematic, table, template)
+    stack.refuse_missing()
+    t, r = canvas.t, canvas.r
+    pitch = t.pitch_x
+    stack.align(stack["co_out"], pitch)
+    stack.align(stack["s_out"], pitch)
+    canvas.frame(stack.right())
+    stack.draw()
+    bottom, low, middle, high, upper, top = t.tracks()
+    x = stack.x
+    pad_width = canvas.pad_width_for_area()
+
+    def input_pin(net, index, y, side):
+        grid_x = (x[index] // pitch + (side == "right")) * pitch
+        stack.gate_contact(index, y, dx=grid_x - x[index])
+        canvas.pin_pad(net, grid_x, y, width=pad_width)
+
+    # inputs, offset away from the Q columns beside them
+    input_pin("A", stack["a"], middle, "left")
+    input_pin("B", stack["b"], low, "right")
+    input_pin("CI", stack["c"], high, "left")
+
+    # Q: both ganged columns, and the one contact to the poly that joins INV_x and the decoders
+    q_left, q_tap = stack["q_left"], stack["q_tap"]
+    stack.through(q_left)
+    stack.through(stack["q_right"])
+    stack.poly_bridge(stack["x"], stack["e"], middle)
+    stack.gate_contact(stack["x"], middle, dx=x[q_tap] - x[stack["x"]])
+    canvas.hwire(middle, x[q_left], x[q_tap])
+    canvas.probe("Q", canvas.hwire(middle, x[q_left], x[stack["b"]]))
+
+    for name in ("d_out", "f_out", "e_out", "en_out", "co_out", "s_out"):
+        stack.through(stack[name])
+
+    # E reaches INV_en by poly under the EN column
+    tunnel_x, _ = tunnel_window(stack)
+    stack.gate_contact(stack["en"], high, dx=tunnel_x - x[stack["en"]])
+    canvas.hwire(high, x[stack["e_out"]], tunnel_x)
+
+    # EN to the CO inverter, and on in poly under the CO column to the sum gate
+    co = stack["co"]
+    dx = stack.clear_of_right(co)
+    stack.gate_contact(co, middle, dx=dx)
+    canvas.hwire(middle, x[stack["en_out"]], x[co] + dx)
+    stack.poly_bridge(co, stack["se"], middle)
+    canvas.pin_pad("CO", x[stack["co_out"]], top)
+
+    # sum gate: SP1 joins the two PMOS pairs above, SN runs from the NMOS drain to the PMOS drain
+    s0, s4, s6 = stack["s0"], stack["s4"], stack["s6"]
+    landing = canvas.via1_metal1_half_height()
+    n_top = max(stack.strip(i, "n").y1 for i in (s0, s4, s6))
+    y_sn = n_top + r("metal1_space") + landing
+    y_f = y_sn + r("metal2_width") // 2 + r("metal2_space") + canvas.via1_metal2_half()
+    y_f = max(y_f, y_sn + r("metal1_width") // 2 + r("metal1_space") + landing)
+    y_sp1 = y_f + landing + r("metal1_space") + r("metal1_width") // 2
+    canvas.vwire(x[s4], stack.strip(s4, "n").y0, y_sn)
+    canvas.hwire(y_sn, x[s4], x[s6])
+    canvas.vwire(x[s6], y_sn, stack.strip(s6, "p").y1)
+    for column in (s0, s4):
+        canvas.vwire(x[column], y_sp1, stack.strip(column, "p").y1)
+    canvas.hwire(y_sp1, x[s0], x[s4])
+    if stack.strip(stack["s2"], "p").y0 - r("metal1_space") < y_sp1 + r("metal1_width") // 2:
+        raise LayoutError(f"{canvas.name}: SP1 runs into the VDD contact of the sum gate")
+
+    # D and F cross the E and EN columns on Metal2
+    sd, sf = stack["sd"], stack["sf"]
+    dx = stack.clear_of_right(sd)
+    stack.gate_contact(sd, y_sn, dx=dx)
+    via_d = x[stack["s2"]]
+    canvas.hwire(y_sn, via_d, x[sd] + dx)
+    canvas.jumper(y_sn, x[stack["d_out"]], via_d)
+    dx = stack.clear_of_right(sf)
+    stack.gate_contact(sf, y_f, dx=dx)
+    canvas.hwire(y_f, x[s4], x[sf] + dx)
+    canvas.jumper(y_f, x[stack["f_out"]], x[s4])
+
+    # output inverter, fed from the SN column
+    s = stack["s"]
+    dx = stack.clear_of_right(s)
+    stack.gate_contact(s, middle, dx=dx)
+    canvas.hwire(middle, x[s6], x[s] + dx)
+    canvas.pin_pad("S", x[stack["s_out"]], bottom)
+    return canvas
