@@ -17,8 +17,11 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk==1.0.2" "klayout>=0.30" "pytest==9.2.0"
 	touch $@
 
+# cells to draw, every one when empty
+CELLS ?=
+
 gds: install
-	$(TOOL) draw --out build/gds
+	$(TOOL) draw --out build/gds $(CELLS)
 
 extract: gds
 	$(TOOL) extract

@@ -4,13 +4,16 @@ module tour (
   input  wire [3:0] b,
   input  wire       carry_in,
   output reg  [3:0] sum,
-  output reg        carry_out
+  output reg        carry_out,
+  output reg        carry_out_fa
 );
 
   reg  [3:0] a_q;
   reg  [3:0] b_q;
   reg        carry_in_q;
   wire [4:0] carry;
+  wire [4:0] carry_fa;
+  wire [3:0] sum_fa;
 
   // input registers
   always @(posedge clk) begin
@@ -27,10 +30,19 @@ module tour (
   um_maj3_gla_1 carry2 (.A(a_q[2]), .B(b_q[2]), .C(carry[2]), .X(carry[3]));
   um_maj3_gla_1 carry3 (.A(a_q[3]), .B(b_q[3]), .C(carry[3]), .X(carry[4]));
 
-  // sum and output registers
+  // full-adder chain
+  assign carry_fa[0] = carry_in_q;
+
+  um_fa_gla_1 adder0 (.A(a_q[0]), .B(b_q[0]), .CI(carry_fa[0]), .S(sum_fa[0]), .CO(carry_fa[1]));
+  um_fa_gla_1 adder1 (.A(a_q[1]), .B(b_q[1]), .CI(carry_fa[1]), .S(sum_fa[1]), .CO(carry_fa[2]));
+  um_fa_gla_1 adder2 (.A(a_q[2]), .B(b_q[2]), .CI(carry_fa[2]), .S(sum_fa[2]), .CO(carry_fa[3]));
+  um_fa_gla_1 adder3 (.A(a_q[3]), .B(b_q[3]), .CI(carry_fa[3]), .S(sum_fa[3]), .CO(carry_fa[4]));
+
+  // output registers
   always @(posedge clk) begin
-    sum       <= a_q ^ b_q ^ carry[3:0];
-    carry_out <= carry[4];
+    sum          <= sum_fa;
+    carry_out    <= carry[4];
+    carry_out_fa <= carry_fa[4];
   end
 
 endmodule

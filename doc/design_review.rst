@@ -19,7 +19,7 @@ Findings
      - CO taken straight from INV_e settles 0.13 V to 0.17 V from a rail at ss and slews for nanoseconds, so a sizing that meets the margin row still fails logic.
      - blocker
      - CO and X are restored by two inverters after the decoder (26 transistors in um_fa_gla_1, 14 in um_maj3_gla_1).
-     - ``test_majority_is_restored_twice_after_inv_e`` in ``tests/test_cdl.py`` holds the topology of um_maj3_gla_1, and the logic check of sign-off passes it at tt and ss. The same holds for um_fa_gla_1 when it is drawn.
+     - ``test_majority_is_restored_twice_after_inv_e`` and ``test_adder_restores_co_from_en_and_forms_the_sum_from_f_d_and_en`` in ``tests/test_cdl.py`` hold the topologies of um_maj3_gla_1 and um_fa_gla_1 (26 transistors, CO restored by an inverter on EN). LVS matches the 26 devices of the drawn adder, and the logic check of sign-off passes both cells at tt and ss on their extracted netlists.
    * - R2
      - Cells without a cell_footprint are equivalent, so the resizer can swap a GLA adder for a mirror adder or drop a library cell from the tour block.
      - major
@@ -34,7 +34,7 @@ Findings
      - A fault patch without a rebuild leaves the old GDS, and a build that runs make re-characterises and re-routes in every copy.
      - major
      - One entry for each check that a patch must fail, each with a build that redraws only the GDS it touches.
-     - rule_loosened_drc (build ``make gds``) and rule_loosened_table (``make test-rules``), both caught in every sign-off run. The four GLA faults come with um_fa_gla_1.
+     - rule_loosened_drc (build ``make gds``) and rule_loosened_table (``make test-rules``), and the GLA faults sum_de_swapped, q_contact_removed and inv_f_oversized_logic, whose builds redraw only the GDS of um_fa_gla_1. All are caught in every sign-off run. inv_f_oversized_margin comes with the gla_levels bench.
    * - R5
      - One transient costs more than the plan assumed, so characterisation overruns its row.
      - major
@@ -44,7 +44,7 @@ Findings
      - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
      - major
      - A static-current row of 60 uA for each GLA cell, and the study's rail current.
-     - The row maj3_gla_static_current, judged at tt and ss by the maj3_levels bench on the extracted netlist, and gla_static_current, which stands pending until um_fa_gla_1 and its gla_levels bench exist.
+     - The row maj3_gla_static_current, judged at tt and ss by the maj3_levels bench on the extracted netlist, and gla_static_current, which stands pending until the gla_levels bench of um_fa_gla_1 exists. The leakage states of the committed libraries, from the characteriser's operating points of the extracted um_fa_gla_1, give at most 59.07 uW at tt (49.2 uA) and 26.96 uW at ss (25.0 uA).
    * - R7
      - The sizing loop had no stated bounds, so it would size for margin alone.
      - minor
@@ -69,7 +69,7 @@ Findings
      - At 60 uA a cell, a row of narrow GLA cells still overloads the rail, because the rail beside a strap feeds 75.6 um of cells.
      - major
      - A static-current row of 5.8 uA per um of drawn width for every GLA cell.
-     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). The unit case just past 5.8 uA/um comes with the benches.
+     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). um_fa_gla_1 was sized on its schematic to at most 50 uA and is drawn 14.88 um wide (``umpire-adders draw``), so its extracted 49.2 uA at tt is 3.31 uA/um. ``tests/test_gla_hand.py`` checks that schematic current in one state against a sum of single-device currents to 0.1%. The row gla_static_current_per_width stands pending until the gla_levels bench judges it, and the unit case just past 5.8 uA/um comes with that bench.
    * - R12
      - um_fa_gla_2 had no GLA rows, and um_maj3_gla_1 no mismatch row.
      - major
@@ -89,7 +89,7 @@ Findings
      - A footprint for each cell keeps the double-drive adders out of use.
      - minor
      - One footprint for each topology, shared by its drives, and every drive loaded in its topology's study run.
-     - ``cells.py`` names each footprint after its topology (um_maj3_gla for um_maj3_gla_1). The Liberty footprints of um_fa_gla_1 and um_fa_gla_2 are compared when both exist.
+     - ``cells.py`` names each footprint after its topology (um_maj3_gla for um_maj3_gla_1, um_fa_gla for um_fa_gla_1). ``test_adder_footprint_names_its_topology_and_no_drive`` in ``tests/test_liberty.py`` holds um_fa_gla_1 to um_fa_gla in both committed libraries and finds no other topology using it. The footprints of um_fa_gla_1 and um_fa_gla_2 are compared when the second drive exists.
    * - R16
      - Static current is judged at tt and ss only, while ff draws more.
      - minor
@@ -114,7 +114,7 @@ Findings
      - The sizing loop's write-back to the CDL would stop the INV_f fault patches from applying.
      - minor
      - A committed script writes both INV_f patches from the current CDL.
-     - The GLA faults, which come with um_fa_gla_1.
+     - ``tests/faults/inv_f_patch.py`` writes the patch of inv_f_oversized_logic from the current CDL, and ``tests/test_faults.py`` checks that every patch under ``tests/faults`` applies to the tree and that the committed INV_f patch equals the script's output. The margin patch comes from the same script with a smaller multiple when the gla_levels bench exists.
    * - R21
      - 5.8 uA/um is all of Metal1's average-current allowance, with nothing left for switching current.
      - minor

@@ -36,7 +36,7 @@ The test
 - names a rule whose description says neither minimum nor maximum, or whose quoted value differs from the JSON,
 - lacks a field, or holds a value that is not a number.
 
-Whether a rule is a minimum, a maximum or an exact value is read from the description that the deck prints with the rule. ``umpire-adders rules`` prints the same disagreements together with those of the row template.
+Whether a rule is a minimum, a maximum or an exact value is read from the description that the deck prints with the rule. The deck writes the rules of Metal2 to Metal5 once, in a loop over the metal numbers, so the reader names them M2.a to M5.a (and so on) from the list of layers and the start number of that loop. ``umpire-adders rules`` prints the same disagreements together with those of the row template.
 
 Planted faults
 --------------

@@ -106,3 +106,30 @@ A cell is a sequence of columns: diffusion columns, gate columns and breaks betw
      - Cnt.c
 
 Two gates of minimum length with a contact between them therefore stand 0.51 um apart. A diffusion column is as high as its widest device or one contact, whichever is more, and a device narrower than one contact with its enclosure (0.30 um) is drawn with that column as its contact region.
+
+A diffusion column may leave one row bare. Its diffusion then joins the two devices beside it with no contact, as in the series node of a stack, and the generator refuses a bare row that lacks a device on either side.
+
+Crossings
+---------
+
+A net whose NMOS and PMOS diffusions are joined in Metal1 forms a wall from the bottom row to the top row, and a gate forms a wall of poly. Metal1 passes over a gate, and poly passes under a Metal1 wall wherever a contact on each side finds room. A single row of columns cannot always give every net a path in these two layers, and then a net crosses on Metal2.
+
+um_fa_gla_1 needs two such crossings. The poly that joins INV_x to the three decoders may pass only under diffusion columns, so two of the three decoder outputs stand between Q gates, and D and F must cross the E and EN columns to reach the sum gate. Each crosses on one Metal2 wire between two Via1 landings, and the LEF abstract covers the Metal2 with OBS. Both wires lie below y = 1.7 um. The CO pin stands in their span at y = 2.94 um, so the router reaches it on Metal2 from above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Via1 landing
+     - size
+     - rules
+   * - Metal1
+     - 0.21 by 0.29 um
+     - V1.c on the sides and V1.c1 at the ends
+   * - Metal2
+     - 0.29 by 0.29 um
+     - M2.c1 on every side, so the wire may leave in any direction
+   * - Metal2 wire
+     - 0.20 um wide, 0.21 um from other Metal2
+     - M2.a and M2.b
+
+E reaches INV_en without Metal2. The poly of INV_en runs left under the EN column to a contact in the gap between the E and EN columns, which E's Metal1 meets.

@@ -100,3 +100,27 @@ def test_majority_is_restored_twice_after_inv_e():
     assert _inverter_input(schematic, decoded) == "Q"
     on_q = [d for d in schematic.devices.values() if "Q" in (d.drain, d.source)]
     assert sorted(d.gate for d in on_q) == ["A", "A", "B", "B", "C", "C", "Q", "Q"]
+
+
+def test_adder_restores_co_from_en_and_forms_the_sum_from_f_d_and_en():
+    schematic = cdl.load(cells.get("um_fa_gla_1").schematic)
+    assert len(schematic.devices) == 26
+    assert _inverter_input(schematic, "CO") == "EN"
+    assert _inverter_input(schematic, "EN") == "E"
+    for decoded in ("D", "E", "F"):
+        assert _inverter_input(schematic, decoded) == "Q"
+    assert _inverter_input(schematic, "S") == "SN"
+    on_q = [d for d in schematic.devices.values() if "Q" in (d.drain, d.source)]
+    assert sorted(d.gate for d in on_q) == ["A", "A", "B", "B", "CI", "CI", "Q", "Q"]
+
+    # the sum gate: F alone, or D and EN in series, pull SN down; the pull-up is the dual
+    sum_gate = [d for d in schematic.devices.values() if d.name.startswith(("MNS", "MPS")) and d.name not in ("MNS", "MPS")]
+    assert sorted(d.gate for d in sum_gate if d.kind == "nmos") == ["D", "EN", "F"]
+    assert sorted(d.gate for d in sum_gate if d.kind == "pmos") == ["D", "EN", "F"]
+    nmos = {d.gate: {d.drain, d.source} for d in sum_gate if d.kind == "nmos"}
+    assert nmos["F"] == {"SN", "VSS"}
+    series = nmos["D"] ^ nmos["EN"]
+    assert series == {"SN", "VSS"} and len(nmos["D"] & nmos["EN"]) == 1
+    pmos = {d.gate: {d.drain, d.source} for d in sum_gate if d.kind == "pmos"}
+    assert pmos["D"] == pmos["EN"] and "VDD" in pmos["D"]
+    assert pmos["F"] == (pmos["D"] - {"VDD"}) | {"SN"}

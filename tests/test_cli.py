@@ -28,6 +28,28 @@ def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, com
     assert list(out.iterdir()) == []
 
 
+@pytest.mark.parametrize("case, line, message", [
+    ("fa_names", 2, "um_fa_gla_1 has no device MNF"),
+    ("fa_nets", 16, "um_fa_gla_1: MNF joins FX and VSS, but its columns hold ['F', 'VSS']"),
+    ("fa_wide", 14, "um_fa_gla_1: MNE is 1000 nm wide; the row holds 960 nm"),
+])
+def test_adder_schematic_that_the_generator_cannot_draw_is_refused(monkeypatch, tmp_path, capsys, case, line,
+                                                                   message):
+    path = CASES / case / "um_fa_gla_1.cdl"
+    real = cells.Cell.schematic
+    monkeypatch.setattr(cells.Cell, "schematic",
+                        property(lambda cell: path if cell.name == "um_fa_gla_1" else real.fget(cell)))
+    views = {p: p.read_bytes() for p in (rules.ROOT / "views").rglob("*") if p.is_file()}
+    out = tmp_path / "out"
+
+    assert cli.main(["draw", "um_fa_gla_1", "--out", str(out)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"umpire-adders: {path}, line {line}: {message}\n"
+    assert list(out.iterdir()) == []
+    assert {p: p.read_bytes() for p in (rules.ROOT / "views").rglob("*") if p.is_file()} == views
+
+
 def _table_with(tmp_path, old, new):
     text = rules.TABLE.read_text()
     assert text.count(old) == 1

@@ -175,3 +175,52 @@ def test_output_pin_stands_on_its_own_column():
     columns = [p.bounding_box() for p in canvas.cell.polygons if (p.layer, p.datatype) == metal1]
     centres = {round((x0 + x1) / 2 * 1000) for (x0, y0), (x1, y1) in columns if y1 - y0 > 1}
     assert pad.cx in centres, "the X pad is not centred on a column strip"
+
+
+def _series():
+    return cdl.parse(".SUBCKT series A B Y VDD VSS\n"
+                     "MN1 Y A N1 VSS sg13_lv_nmos w=0.37u l=0.13u\nMN2 N1 B VSS VSS sg13_lv_nmos w=0.37u l=0.13u\n"
+                     "MP1 Y A VDD VDD sg13_lv_pmos w=0.56u l=0.13u\nMP2 Y B VDD VDD sg13_lv_pmos w=0.56u l=0.13u\n"
+                     ".ENDS\n")["series"]
+
+
+def test_bare_series_node_has_no_contact():
+    canvas = Canvas("series")
+    stack = Stack(canvas, _series(), [D("Y", "VDD"), G("MN1", "MP1"), D("N1", "Y", bare=("n",)),
+                                      G("MN2", "MP2"), D("VSS", "VDD")])
+    stack.draw()
+    contacts = [p.bounding_box() for p in canvas.cell.polygons if (p.layer, p.datatype) == canvas.table.layer("Cont")]
+    middle = stack.x[2] / 1000
+    below = [box for box in contacts if box[0][0] < middle < box[1][0] and box[1][1] < canvas.t.nmos_top / 1000]
+    above = [box for box in contacts if box[0][0] < middle < box[1][0] and box[0][1] > canvas.t.pmos_bottom / 1000]
+    assert below == [] and above != []
+
+
+def test_bare_row_needs_a_device_on_each_side():
+    with pytest.raises(LayoutError, match="bare in its n row without a device on each side"):
+        Stack(Canvas("series"), _series(), [D("Y", "VDD", bare=("n",)), G("MN1", "MP1"), D("N1", "Y"),
+                                            G("MN2", "MP2"), D("VSS", "VDD")])
+
+
+def test_jumper_lands_on_via1_with_the_table_enclosures():
+    canvas = Canvas("jumper")
+    canvas.jumper(1680, 1000, 4000)
+
+    def boxes(layer):
+        return sorted(tuple(round(v * 1000) for corner in p.bounding_box() for v in corner)
+                      for p in canvas.cell.polygons if (p.layer, p.datatype) == canvas.table.layer(layer))
+
+    assert boxes("Via1") == [(905, 1585, 1095, 1775), (3905, 1585, 4095, 1775)]
+    # Metal1 landings: V1.c on the sides, V1.c1 above and below
+    assert boxes("Metal1") == [(895, 1535, 1105, 1825), (3895, 1535, 4105, 1825)]
+    # Metal2: M2.a wide between the vias, with every side of each landing 0.05 um past its via
+    assert (1000, 1580, 4000, 1780) in boxes("Metal2")
+    assert (855, 1535, 1145, 1825) in boxes("Metal2")
+
+
+def test_adder_labels_q_on_metal1():
+    cell = cells.get("um_fa_gla_1")
+    canvas = generators.get(cell.name)(cdl.load(cell.schematic))
+    text_layer = canvas.table.layer("Metal1_text")
+    labels = [label for label in canvas.cell.labels if (label.layer, label.texttype) == text_layer]
+    assert "Q" in {label.text for label in labels}

@@ -199,9 +199,7 @@ class G:
 
 @dataclass(frozen=True)
 class Break:
-    """A gap between two islands of diffusion, extra nm wider than the Activ space needs."""
-
-    extra: int = 0
+    """A gap of the Activ space between two islands of diffusion."""
 
 
 BREAK = Break()
@@ -337,7 +335,7 @@ class Stack:
         for index in range(1, len(self.slots)):
             before, slot = self.slots[index - 1], self.slots[index]
             if isinstance(slot, Break):
-                x[index] = x[index - 1] + self._end() + r("activ_space") // 2 + slot.extra
+                x[index] = x[index - 1] + self._end() + r("activ_space") // 2
             elif isinstance(before, Break):
                 x[index] = x[index - 1] + r("activ_space") - r("activ_space") // 2 + self._end()
             elif isinstance(slot, G) or isinstance(before, G):

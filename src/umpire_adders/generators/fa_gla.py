@@ -1,29 +1,28 @@
-from ..layout import BREAK, Break, D, G, Canvas, LayoutError, Stack
+from ..layout import BREAK, D, G, Canvas, LayoutError, Stack
 
 
-def slots(tunnel=BREAK):
-    return [
-        D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
-        D("VSS", "VDD"), G("MNC", "MPC", name="c"), D("Q", "Q", name="q_right"), G("MNX", "MPX", name="x"),
-        D("VSS", "VDD", name="q_tap"), G("MND", "MPD", name="d"), D("D", "D", name="d_out"),
-        BREAK,
-        D("F", "F", name="f_out"), G("MNF", "MPF", name="f"), D("VSS", "VDD"), G("MNE", "MPE", name="e"),
-        D("E", "E", name="e_out"),
-        tunnel,
-        D("EN", "EN", name="en_out"), G("MNEN", "MPEN", name="en"), D("VSS", "VDD"), G("MNCO", "MPCO", name="co"),
-        D("CO", "CO", name="co_out"),
-        BREAK,
-        D("VSS", "SP1", name="s0"), G("MNSE", "MPSE", name="se"), D("SN1", "VDD", name="s2", bare=("n",)),
-        G("MNSD", "MPSD", name="sd"), D("SN", "SP1", name="s4"), G("MNSF", "MPSF", name="sf"),
-        D("VSS", "SN", name="s6"),
-        BREAK,
-        D("VSS", "VDD"), G("MNS", "MPS", name="s"), D("S", "S", name="s_out"),
-    ]
+SLOTS = [
+    D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
+    D("VSS", "VDD"), G("MNC", "MPC", name="c"), D("Q", "Q", name="q_right"), G("MNX", "MPX", name="x"),
+    D("VSS", "VDD", name="q_tap"), G("MND", "MPD", name="d"), D("D", "D", name="d_out"),
+    BREAK,
+    D("F", "F", name="f_out"), G("MNF", "MPF", name="f"), D("VSS", "VDD"), G("MNE", "MPE", name="e"),
+    D("E", "E", name="e_out"),
+    BREAK,
+    D("EN", "EN", name="en_out"), G("MNEN", "MPEN", name="en"), D("VSS", "VDD"), G("MNCO", "MPCO", name="co"),
+    D("CO", "CO", name="co_out"),
+    BREAK,
+    D("VSS", "SP1", name="s0"), G("MNSE", "MPSE", name="se"), D("SN1", "VDD", name="s2", bare=("n",)),
+    G("MNSD", "MPSD", name="sd"), D("SN", "SP1", name="s4"), G("MNSF", "MPSF", name="sf"),
+    D("VSS", "SN", name="s6"),
+    BREAK,
+    D("VSS", "VDD"), G("MNS", "MPS", name="s"), D("S", "S", name="s_out"),
+]
 
 
 def tunnel_window(stack):
-    """Where the contact that feeds INV_en from E may stand: clear of INV_e's gate in poly and
-    of the EN column in Metal1. The pad sits in the gap between the E and EN columns."""
+    """The least and greatest x of the contact that feeds INV_en from E, clear of INV_e's gate in
+    poly and of the EN column in Metal1, in the gap between the E and EN columns."""
     r, x = stack.c.r, stack.x
     pad = r("cont_size") + 2 * r("cont_poly_enclosure")
     gate = stack["e"]
@@ -33,19 +32,9 @@ def tunnel_window(stack):
     return -(-low // grid) * grid, high
 
 
-def build(schematic, table, template):
-    canvas = Canvas(schematic.name, table, template)
-    stack = Stack(canvas, schematic, slots())
-    low, high = tunnel_window(stack)
-    if low > high:
-        # the gap before EN grows until the contact fits between INV_e's gate and the EN column
-        canvas = Canvas(schematic.name, table, template)
-        stack = Stack(canvas, schematic, slots(Break(extra=low - high)))
-    return canvas, stack
-
-
 def draw(schematic, table=None, template=None):
-    canvas, stack = build(schematic, table, template)
+    canvas = Canvas(schematic.name, table, template)
+    stack = Stack(canvas, schematic, SLOTS)
     stack.refuse_missing()
     t, r = canvas.t, canvas.r
     pitch = t.pitch_x
@@ -80,7 +69,9 @@ def draw(schematic, table=None, template=None):
         stack.through(stack[name])
 
     # E reaches INV_en by poly under the EN column
-    tunnel_x, _ = tunnel_window(stack)
+    tunnel_x, limit = tunnel_window(stack)
+    if tunnel_x > limit:
+        raise LayoutError(f"{canvas.name}: no room for the contact from E to INV_en between INV_e and the EN column")
     stack.gate_contact(stack["en"], high, dx=tunnel_x - x[stack["en"]])
     canvas.hwire(high, x[stack["e_out"]], tunnel_x)
 

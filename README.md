@@ -19,6 +19,7 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell | function | state |
 |---|---|---|
+| um_fa_gla_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; its gla_levels bench is not written yet |
 | um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block |
 
 Every cell of the plan that is not built yet has a `plan:` row in `signoff/pending`.
