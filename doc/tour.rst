@@ -1,7 +1,7 @@
 Tour block
 ==========
 
-The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It is a registered 4-bit ripple adder whose carry chain is four um_maj3_gla_1 cells, with the sum formed from sg13g2_stdcell gates. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
+The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It registers two 4-bit operands and a carry in, and adds them twice: once in a chain of four um_fa_gla_1 cells, which gives the registered sum and carry_out_fa, and once in a carry chain of four um_maj3_gla_1 cells, which gives carry_out. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route that CI made at commit 6fbfbbe (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the four um_maj3_gla_1 cells to the carry-out register, 1.69 ns with about 0.34 ns a cell, and meets the 5 ns clock with 3.37 ns of slack.
+In the route that the two-core CI run made at commit 57a5c69 (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the carry of four um_fa_gla_1 cells, 0.36 ns each, and the sum of the last, 1.15 ns, to the register of sum[3]. It arrives at 2.60 ns and meets the 5 ns clock with 2.45 ns of slack.
 
 Limits of the present block
 ---------------------------

@@ -491,6 +491,14 @@ class Stack:
         """The longest gate of a gate column, which bounds its poly on either side."""
         return max(d.l_nm for d in self.devices(index).values() if d)
 
+    def input_pin(self, net, index, y, side):
+        """A pin on the vertical track beside gate column index, on the given side, joined to the
+        gate by poly at height y, so that the pin keeps clear of the diffusion column there."""
+        pitch = self.c.t.pitch_x
+        grid_x = (self.x[index] // pitch + (side == "right")) * pitch
+        self.gate_contact(index, y, dx=grid_x - self.x[index])
+        return self.c.pin_pad(net, grid_x, y, width=self.c.pad_width_for_area())
+
     def clear_of_right(self, index):
         """The least shift left that keeps a gate contact's Metal1 clear of a strip in the next column."""
         r = self.c.r

@@ -44,17 +44,11 @@ def draw(schematic, table=None, template=None):
     stack.draw()
     bottom, low, middle, high, upper, top = t.tracks()
     x = stack.x
-    pad_width = canvas.pad_width_for_area()
-
-    def input_pin(net, index, y, side):
-        grid_x = (x[index] // pitch + (side == "right")) * pitch
-        stack.gate_contact(index, y, dx=grid_x - x[index])
-        canvas.pin_pad(net, grid_x, y, width=pad_width)
 
     # inputs, offset away from the Q columns beside them
-    input_pin("A", stack["a"], middle, "left")
-    input_pin("B", stack["b"], low, "right")
-    input_pin("CI", stack["c"], high, "left")
+    stack.input_pin("A", stack["a"], middle, "left")
+    stack.input_pin("B", stack["b"], low, "right")
+    stack.input_pin("CI", stack["c"], high, "left")
 
     # Q: both ganged columns, and the one contact to the poly that joins INV_x and the decoders
     q_left, q_tap = stack["q_left"], stack["q_tap"]
