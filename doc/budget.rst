@@ -6,7 +6,7 @@ CI must finish within 60 minutes on two cores, and the plan gives it 55. The sta
 Stage times
 -----------
 
-The two-core column comes from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 57a5c69 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of the commit that brought these figures, on this machine's 8 cores. Both runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0.
+The two-core column comes from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 57a5c69 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of the same commit, on this machine's 8 cores. Both runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -16,19 +16,19 @@ The two-core column comes from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 2 cores
      - plan, on 2 cores
    * - install (Python environment from PyPI)
-     - EIGHT_INSTALL
+     - 5 s
      - 4 s
      - 3 min
    * - build (draw, extract, characterise, LEF, Verilog, tour block)
-     - EIGHT_BUILD
+     - 134 s
      - 358 s
      - 30 min
    * - test (pytest and the sign-off run)
-     - EIGHT_TEST
+     - 46 s
      - 79 s
      - 20 min
    * - whole run
-     - EIGHT_WHOLE
+     - 185 s
      - 441 s
      - 55 min
 
