@@ -1,3 +1,4 @@
+from . import ganged
 from ..layout import BREAK, D, G, Canvas, LayoutError, Stack
 
 
@@ -42,22 +43,10 @@ def draw(schematic, table=None, template=None):
     stack.align(stack["s_out"], pitch)
     canvas.frame(stack.right())
     stack.draw()
-    bottom, low, middle, high, upper, top = t.tracks()
+    bottom, _, middle, high, _, top = t.tracks()
     x = stack.x
 
-    # inputs, offset away from the Q columns beside them
-    stack.input_pin("A", stack["a"], middle, "left")
-    stack.input_pin("B", stack["b"], low, "right")
-    stack.input_pin("CI", stack["c"], high, "left")
-
-    # Q: both ganged columns, and the one contact to the poly that joins INV_x and the decoders
-    q_left, q_tap = stack["q_left"], stack["q_tap"]
-    stack.through(q_left)
-    stack.through(stack["q_right"])
-    stack.poly_bridge(stack["x"], stack["e"], middle)
-    stack.gate_contact(stack["x"], middle, dx=x[q_tap] - x[stack["x"]])
-    canvas.hwire(middle, x[q_left], x[q_tap])
-    canvas.probe("Q", canvas.hwire(middle, x[q_left], x[stack["b"]]))
+    ganged.draw_node(stack, ("A", "B", "CI"), "e")
 
     for name in ("d_out", "f_out", "e_out", "en_out", "co_out", "s_out"):
         stack.through(stack[name])

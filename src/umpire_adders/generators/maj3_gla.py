@@ -1,3 +1,4 @@
+from . import ganged
 from ..layout import BREAK, D, G, Canvas, Stack
 
 SLOTS = [
@@ -20,22 +21,10 @@ def draw(schematic, table=None, template=None):
     stack.align(stack["x_out"], pitch)
     canvas.frame(stack.right())
     stack.draw()
-    bottom, low, middle, high, *_ = t.tracks()
+    bottom, _, middle, *_ = t.tracks()
     x = stack.x
 
-    # inputs, offset away from the Q columns beside them
-    stack.input_pin("A", stack["a"], middle, "left")
-    stack.input_pin("B", stack["b"], low, "right")
-    stack.input_pin("C", stack["c"], high, "left")
-
-    # Q: both ganged columns, INV_x and INV_e joined in poly over the supply column between them
-    q_left, q_tap = stack["q_left"], stack["q_tap"]
-    stack.through(q_left)
-    stack.through(stack["q_right"])
-    stack.poly_bridge(stack["x"], stack["e"], middle)
-    stack.gate_contact(stack["x"], middle, dx=x[q_tap] - x[stack["x"]])
-    canvas.hwire(middle, x[q_left], x[q_tap])
-    canvas.probe("Q", canvas.hwire(middle, x[q_left], x[stack["b"]]))
+    ganged.draw_node(stack, ("A", "B", "C"), "e")
 
     # E to the first restoring inverter, EN to the output inverter
     for source, gate in (("e_out", "restore"), ("en_out", "output")):
