@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 CASES = Path(__file__).parent / "cases" / "faults"
 SCRIPT = FAULTS / "inv_f_patch.py"
-INV_F_PATCHES = {"inv_f_oversized_logic.patch": 24}
+INV_F_PATCHES = {"inv_f_oversized_logic.patch": 24, "inv_f_oversized_margin.patch": 2.5}
 
 
 def write_inv_f_patch(out, *options):

@@ -12,8 +12,8 @@ from umpire_adders import cells, rules
 from umpire_adders.benches import levels
 
 NAME = "um_maj3_gla_1"
+ADDER = "um_fa_gla_1"
 CASES = Path(__file__).parent / "cases" / "levels"
-EXTRACTED = rules.ROOT / "build" / "extracted" / f"{NAME}.spice"
 VDD = 1.2
 ONE_HIGH = ("001", "010", "100")
 TWO_HIGH = ("011", "101", "110")
@@ -128,7 +128,8 @@ def test_levels_take_the_states_nearest_the_middle(one_high, two_high):
 ])
 def test_margin_is_the_nearer_side(table, one_high, two_high, threshold, margin):
     found = levels.margins(_rest(one_high, two_high), {"E": threshold}, table)
-    assert found["E"] == pytest.approx(margin, abs=1e-12)
+    assert min(found["E"]) == pytest.approx(margin, abs=1e-12)
+    assert found["E"] == pytest.approx((0.88 - threshold, threshold - 0.32), abs=1e-12)
 
 
 def _settled(cell, changed=None):
@@ -172,9 +173,122 @@ def test_least_margin_over_decoders(cell, e_threshold, f_threshold, least):
     states = {state: {"q": q, "x": 0.0, "idd": -1e-5} for state, q in rest.items()}
     sweep = _falling_sweep([0.0, 1.2], e_threshold, f_threshold)
     result = {name: value for name, value, _ in levels.figures(cell, table, states, sweep, VDD, 8.64)}
+    sides = [result[name] for name in ("margin_e_q1_mv", "margin_e_q2_mv", "margin_f_q2_mv", "margin_f_q3_mv")]
     assert result["margin_min_mv"] == pytest.approx(least)
-    assert min(result["margin_e_mv"], result["margin_f_mv"]) == pytest.approx(least)
-    assert max(result["margin_e_mv"], result["margin_f_mv"]) > least
+    assert min(sides) == pytest.approx(least)
+    assert sorted(sides)[1] > least
+
+
+def _adder_states(rest, settled=None, idd=None):
+    adder = cells.get(ADDER)
+    states = {}
+    for values, expected in adder.truth_table():
+        state = levels.label(adder, values)
+        outputs = (settled or {}).get(state, {name: VDD * bit for name, bit in expected.items()})
+        states[state] = {"q": rest[state], "s": outputs["S"], "co": outputs["CO"],
+                         "idd": -(idd or {}).get(state, 20e-6)}
+    return states
+
+
+def _adder_sweep(d_threshold, e_threshold, f_threshold):
+    axis = [0.0, 1.2]
+    return {"q": axis, **{node: [VDD / 2 - 10 * (value - threshold) for value in axis]
+                          for node, threshold in (("d", d_threshold), ("e", e_threshold), ("f", f_threshold))}}
+
+
+def _adder_figures(states, sweep, width=14.88):
+    adder = cells.get(ADDER)
+    return {name: value for name, value, _ in
+            levels.figures(adder, levels.ganged(ADDER), states, sweep, VDD, width)}
+
+
+ADDER_REST = _rest((0.66, 0.65, 0.64), (0.48, 0.47, 0.46), none=0.80, all_high=0.34)
+
+
+def test_adder_has_six_margins():
+    result = _adder_figures(_adder_states(ADDER_REST), _adder_sweep(0.72, 0.56, 0.41))
+    expected = {"d_q0": 80, "d_q1": 60, "e_q1": 80, "e_q2": 80, "f_q2": 50, "f_q3": 70}
+    for side, margin in expected.items():
+        assert result[f"margin_{side}_mv"] == pytest.approx(margin)
+    assert result["margin_min_mv"] == pytest.approx(50)
+
+
+# the least margin on D's upper side, then on F's lower side
+@pytest.mark.parametrize("thresholds, least, side", [
+    ((0.78, 0.56, 0.41), 20, "d_q0"),
+    ((0.72, 0.56, 0.36), 20, "f_q3"),
+])
+def test_adder_least_margin_in_both_orders(thresholds, least, side):
+    result = _adder_figures(_adder_states(ADDER_REST), _adder_sweep(*thresholds))
+    assert result["margin_min_mv"] == pytest.approx(least)
+    assert result[f"margin_{side}_mv"] == pytest.approx(least)
+
+
+# F's threshold 25.1 mV and 24.9 mV above q3, the row's 25 mV between them
+@pytest.mark.parametrize("f_threshold, least", [(0.3651, 25.1), (0.3649, 24.9)])
+def test_adder_margin_either_side_of_the_row(f_threshold, least):
+    result = _adder_figures(_adder_states(ADDER_REST), _adder_sweep(0.72, 0.56, f_threshold))
+    assert result["margin_min_mv"] == pytest.approx(least, abs=1e-6)
+    assert (result["margin_min_mv"] >= 25) == (least > 25)
+
+
+# 5.8 uA/um of 14.88 um is 86.304 uA
+@pytest.mark.parametrize("current, per_width", [(86.319e-6, 5.801), (86.289e-6, 5.799)])
+def test_adder_current_per_width_either_side_of_the_row(current, per_width):
+    result = _adder_figures(_adder_states(ADDER_REST, idd={"101": current}), _adder_sweep(0.72, 0.56, 0.41))
+    assert result["idd_max_ua"] == pytest.approx(current * 1e6)
+    assert result["idd_per_width_max"] == pytest.approx(per_width, abs=2e-4)
+    assert (result["idd_per_width_max"] > 5.8) == (per_width > 5.8)
+
+
+@pytest.mark.parametrize("largest, smaller", [("000", "111"), ("111", "000")])
+def test_adder_largest_current_in_both_orders(largest, smaller):
+    result = _adder_figures(_adder_states(ADDER_REST, idd={largest: 40e-6, smaller: 39e-6}),
+                            _adder_sweep(0.72, 0.56, 0.41))
+    assert result["idd_max_ua"] == pytest.approx(40.0)
+    assert result[f"idd_{largest}_ua"] == pytest.approx(40.0)
+
+
+# 10% of 1.2 V is 0.12 V from each rail
+@pytest.mark.parametrize("state, output, level, errors", [
+    ("001", "S", 1.081, 0),
+    ("001", "S", 1.079, 1),
+    ("001", "CO", 0.119, 0),
+    ("001", "CO", 0.121, 1),
+    ("110", "S", 0.119, 0),
+    ("110", "S", 0.121, 1),
+    ("110", "CO", 1.081, 0),
+    ("110", "CO", 1.079, 1),
+    ("111", "S", 0.0, 1),
+])
+def test_adder_output_band(state, output, level, errors):
+    adder = cells.get(ADDER)
+    settled = {}
+    for values, expected in adder.truth_table():
+        settled[levels.label(adder, values)] = {name: VDD * bit for name, bit in expected.items()}
+    settled[state][output] = level
+    assert levels.output_errors(settled, adder, VDD) == errors
+
+
+def test_adder_sweep_without_a_decoder_fails():
+    text = " v-sweep v(x1.q) v(x1.e) v(x1.f)\n 0 0 1.2 1.2\n 1 1 0 0\n"
+    with pytest.raises(levels.BenchError, match=r"no column v\(x1.d\)"):
+        levels.parse_sweep(text, levels.ganged(ADDER))
+
+
+def test_adder_decoder_that_never_crosses_fails():
+    sweep = _adder_sweep(0.72, 0.56, 0.41)
+    sweep["f"] = [1.2, 0.7]
+    with pytest.raises(levels.BenchError, match="decoder F: f never crosses VDD/2"):
+        levels.thresholds(sweep, levels.ganged(ADDER), VDD)
+
+
+def test_adder_state_line_without_co_fails():
+    adder = cells.get(ADDER)
+    lines = [f"state {state} q 0.6 s 0 co 0 idd -2e-05" for state in ("000", "001", "010", "011", "100", "101", "110")]
+    lines.append("state 111 q 0.3 s 1.2 idd -2e-05")
+    with pytest.raises(levels.BenchError, match="no co for state 111"):
+        levels.parse_states("\n".join(lines), adder, levels.ganged(ADDER))
 
 
 @pytest.mark.parametrize("largest", ["001", "110"])
@@ -243,14 +357,21 @@ def _header(folder):
         f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd={VDD}\n")
 
 
+def _extracted(name):
+    path = rules.ROOT / "build" / "extracted" / f"{name}.spice"
+    assert path.is_file(), f"no {path}; run make extract"
+    return path
+
+
 @functools.cache
-def _bench(folder):
+def _bench(folder, name):
     """The bench's figures at tt on the extracted netlist, run as signoff runs it."""
-    assert EXTRACTED.is_file(), f"no {EXTRACTED}; run make extract"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = folder / name
+    folder.mkdir()
     _header(folder)
-    done = subprocess.run([sys.executable, "-m", "umpire_adders.benches.levels", NAME],
-                          cwd=rules.ROOT, env=dict(os.environ, **_environment(folder, EXTRACTED)),
+    done = subprocess.run([sys.executable, "-m", "umpire_adders.benches.levels", name],
+                          cwd=rules.ROOT, env=dict(os.environ, **_environment(folder, _extracted(name))),
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in done.stdout.splitlines())
@@ -262,79 +383,97 @@ def bench_folder(tmp_path_factory):
     return tmp_path_factory.mktemp("bench")
 
 
-def _simulate(folder, name, text):
+def _simulate(folder, name, text, files=None):
+    folder.mkdir()
+    for file, content in (files or {}).items():
+        (folder / file).write_text(content)
     (folder / f"{name}.sp").write_text(text)
     output = levels.run_ngspice(folder, f"{name}.sp")
     return {key: float(value) for key, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.M)}
 
 
-def test_bench_prints_every_figure(bench_folder):
-    figures = _bench(bench_folder)
-    assert len(figures) == 4 + 8 + 2 + 1 + 8 + 8 + 2 + 1
+def _instance(name):
+    """The instance line of a cell with every port on a node of its own lower-case name but VSS."""
+    cell = cells.get(name)
+    nodes = [port.lower() for port in cell.ports[:-1]] + ["vss"]
+    return f"x1 {' '.join(nodes)} {name}"
+
+
+# q, thresholds, margins and the least margin, outputs, currents and the largest, per width, errors
+@pytest.mark.parametrize("name, count", [
+    (NAME, 4 + 8 + 3 + 1 + 8 + 8 + 2 + 1),
+    (ADDER, 4 + 8 + 3 * 3 + 1 + 2 * 8 + 8 + 2 + 1),
+])
+def test_bench_prints_every_figure(bench_folder, name, count):
+    figures = _bench(bench_folder, name)
+    assert len(figures) == count
     assert figures["output_errors"] == 0
-    assert figures["q0_v"] > figures["q1_v"] > figures["threshold_e_v"] > figures["q2_v"] > figures["q3_v"]
+    assert figures["q0_v"] > figures["q1_v"] > figures["q2_v"] > figures["q3_v"]
+    for decoder in levels.ganged(name).decoders:
+        k = decoder.boundary
+        assert figures[f"q{k}_v"] >= figures[f"threshold_{decoder.node}_v"] >= figures[f"q{k + 1}_v"]
 
 
-def test_level_against_a_transient_from_the_other_rail(bench_folder):
-    figures = _bench(bench_folder)
-    folder = bench_folder / "settle"
-    folder.mkdir()
-
-    # q_100 rests near 0.89 V
-    found = _simulate(folder, "settle", f"""* q of state 100 settled from 0 V
-.include {bench_folder / "header.spice"}
-.include {EXTRACTED}
-x1 a b c x vdd 0 {NAME}
+# Each cell settles from the rail away from its level: the majority cell's q_100 (near 0.89 V)
+# from 0 V, and the adder's q_100 (near 0.65 V) from VDD.
+@pytest.mark.parametrize("name, start", [(NAME, 0.0), (ADDER, VDD)])
+def test_level_against_a_transient_from_the_other_rail(bench_folder, name, start):
+    figures = _bench(bench_folder, name)
+    found = _simulate(bench_folder / f"settle_{name}", "settle", f"""* q of state 100 settled from {start} V
+.include {bench_folder / name / "header.spice"}
+.include {_extracted(name)}
+{_instance(name)}
 vdd vdd 0 {VDD}
+vss vss 0 0
 va a 0 {VDD}
 vb b 0 0
-vc c 0 0
-.ic v(x1.q)=0
+v{cells.get(name).inputs[2].lower()} {cells.get(name).inputs[2].lower()} 0 0
+.ic v(x1.q)={start}
 .tran 0.1n 100n
-.meas tran q_least min v(x1.q)
+.meas tran q_first find v(x1.q) at=0
 .meas tran q_half find v(x1.q) at=50n
 .meas tran q_end find v(x1.q) at=100n
 .end
 """)
-    assert found["q_least"] == pytest.approx(0.0, abs=1e-6)
+    assert found["q_first"] == pytest.approx(start, abs=1e-6)
     assert found["q_end"] == pytest.approx(found["q_half"], abs=1e-5)
     assert found["q_end"] == pytest.approx(figures["q_100_v"], abs=0.2e-3)
 
 
-def test_threshold_against_a_slow_falling_ramp(bench_folder):
-    figures = _bench(bench_folder)
-    folder = bench_folder / "ramp"
-    folder.mkdir()
-    text = EXTRACTED.read_text().replace(f".ends {NAME}", f"Vramp q VSS pwl(0 {VDD} 60u 0)\n.ends {NAME}")
+# The majority cell's one decoder, and the adder's INV_f, whose margin is the least at tt.
+@pytest.mark.parametrize("name, decoder", [(NAME, "e"), (ADDER, "f")])
+def test_threshold_against_a_slow_falling_ramp(bench_folder, name, decoder):
+    figures = _bench(bench_folder, name)
+    folder = bench_folder / f"ramp_{name}"
+    text = _extracted(name).read_text().replace(f".ends {name}", f"Vramp q VSS pwl(0 {VDD} 60u 0)\n.ends {name}")
     assert "Vramp" in text
-    (folder / "ramped.spice").write_text(text)
+    inputs = " ".join(["0"] * len(cells.get(name).inputs))
+    outputs = " ".join(output.lower() for output in cells.get(name).outputs)
 
     # falling, against the bench's rising sweep
-    found = _simulate(folder, "ramp", f"""* INV_e threshold from a falling ramp of Q
-.include {bench_folder / "header.spice"}
+    found = _simulate(folder, "ramp", f"""* INV_{decoder} threshold from a falling ramp of Q
+.include {bench_folder / name / "header.spice"}
 .include ramped.spice
-x1 0 0 0 x vdd 0 {NAME}
+x1 {inputs} {outputs} vdd 0 {name}
 vdd vdd 0 {VDD}
 .tran 10n 60u 0 10n
-.meas tran threshold find v(x1.q) when v(x1.e)={VDD / 2} rise=1
+.meas tran threshold find v(x1.q) when v(x1.{decoder})={VDD / 2} rise=1
 .end
-""")
-    assert found["threshold"] == pytest.approx(figures["threshold_e_v"], abs=0.3e-3)
+""", {"ramped.spice": text})
+    assert found["threshold"] == pytest.approx(figures[f"threshold_{decoder}_v"], abs=0.3e-3)
 
 
 def test_current_with_no_input_high_is_the_holding_nmos(bench_folder):
-    figures = _bench(bench_folder)
+    figures = _bench(bench_folder, NAME)
 
     # diode-connected INV_x NMOS
-    devices = [line.split() for line in EXTRACTED.read_text().splitlines() if "sg13_lv_nmos" in line]
+    devices = [line.split() for line in _extracted(NAME).read_text().splitlines() if "sg13_lv_nmos" in line]
     holding = [device for device in devices if device[2] == "q" and sorted(device[1:4:2]) == ["VSS", "q"]]
     assert len(holding) == 1
     device = holding[0]
     nodes = {"q": "q", "VSS": "0"}
-    folder = bench_folder / "lone"
-    folder.mkdir()
-    found = _simulate(folder, "lone", f"""* the INV_x NMOS alone at q_000
-.include {bench_folder / "header.spice"}
+    found = _simulate(bench_folder / "lone", "lone", f"""* the INV_x NMOS alone at q_000
+.include {bench_folder / NAME / "header.spice"}
 vq q 0 {figures["q_000_v"]}
 x{device[0]} {" ".join(nodes[node] for node in device[1:5])} {" ".join(device[5:])}
 .control
@@ -345,3 +484,28 @@ print lone
 .end
 """)
     assert found["lone"] * 1e6 <= figures["idd_000_ua"] <= found["lone"] * 1e6 * 1.01
+
+
+def test_adder_current_against_the_ground_return_of_a_settled_transient(bench_folder):
+    """State 100 draws the adder's largest current at tt; here it is read where it returns to VSS."""
+    # With the default trapezoidal method the supply currents of this cell ring by about 2.5% at
+    # rest, with every node still, so the transient integrates by Gear's method.
+    figures = _bench(bench_folder, ADDER)
+    assert figures["idd_100_ua"] == figures["idd_max_ua"]
+    found = _simulate(bench_folder / "ground", "ground", f"""* supply current of state 100 at VSS after settling
+.include {bench_folder / ADDER / "header.spice"}
+.include {_extracted(ADDER)}
+{_instance(ADDER)}
+vdd vdd 0 {VDD}
+vss vss 0 0
+va a 0 pwl(0 0 1n {VDD})
+vb b 0 0
+vci ci 0 0
+.option method=gear
+.tran 0.1n 100n
+.meas tran returned find i(vss) at=100n
+.meas tran returned_half find i(vss) at=50n
+.end
+""")
+    assert found["returned"] == pytest.approx(found["returned_half"], rel=1e-4)
+    assert found["returned"] * 1e6 == pytest.approx(figures["idd_100_ua"], rel=0.01)

@@ -36,6 +36,7 @@ class Ganged:
 
 
 GANGED = {
+    "um_fa_gla_1": Ganged("q", (Decoder("D", "d", 0), Decoder("E", "e", 1), Decoder("F", "f", 2))),
     "um_maj3_gla_1": Ganged("q", (Decoder("E", "e", 1),)),
 }
 
@@ -229,13 +230,16 @@ def levels(rest):
 
 
 def margins(rest, found, table):
-    """Each decoder's least distance to a level beside its threshold, over every state of that level."""
+    """Each decoder's distance to the level above its threshold and to the level below it.
+
+    Every state of a level counts, so each side is the state nearest the threshold.
+    """
     result = {}
     for decoder in table.decoders:
         above = [q for state, q in rest.items() if high_count(state) == decoder.boundary]
         below = [q for state, q in rest.items() if high_count(state) == decoder.boundary + 1]
         threshold = found[decoder.name]
-        result[decoder.name] = min(min(above) - threshold, threshold - max(below))
+        result[decoder.name] = (min(above) - threshold, threshold - max(below))
     return result
 
 
@@ -274,9 +278,12 @@ def figures(cell, table, states, sweep, vdd, width):
     result = [(f"q{count}_v", level, ".4f") for count, level in levels(rest).items()]
     result += [(f"q_{state}_v", level, ".4f") for state, level in rest.items()]
     for decoder in table.decoders:
-        result.append((f"threshold_{decoder.name.lower()}_v", found[decoder.name], ".4f"))
-        result.append((f"margin_{decoder.name.lower()}_mv", margin[decoder.name] * 1e3, ".1f"))
-    result.append(("margin_min_mv", min(margin.values()) * 1e3, ".1f"))
+        name = decoder.name.lower()
+        upper, lower = margin[decoder.name]
+        result.append((f"threshold_{name}_v", found[decoder.name], ".4f"))
+        result.append((f"margin_{name}_q{decoder.boundary}_mv", upper * 1e3, ".1f"))
+        result.append((f"margin_{name}_q{decoder.boundary + 1}_mv", lower * 1e3, ".1f"))
+    result.append(("margin_min_mv", min(min(sides) for sides in margin.values()) * 1e3, ".1f"))
     for name in cell.outputs:
         result += [(f"{name.lower()}_{state}_v", outputs[name], ".4f")
                    for state, outputs in settled.items()]
