@@ -34,7 +34,7 @@ Findings
      - A fault patch without a rebuild leaves the old GDS, and a build that runs make re-characterises and re-routes in every copy.
      - major
      - One entry for each check that a patch must fail, each with a build that redraws only the GDS it touches.
-     - rule_loosened_drc (build ``make gds``) and rule_loosened_table (``make test-rules``), and the GLA faults sum_de_swapped, q_contact_removed and inv_f_oversized_logic, whose builds redraw only the GDS of um_fa_gla_1. All are caught in every sign-off run. inv_f_oversized_margin comes with the gla_levels bench.
+     - rule_loosened_drc (build ``make gds``) and rule_loosened_table (``make test-rules``), and the GLA faults sum_de_swapped, q_contact_removed and inv_f_oversized_logic, whose builds redraw only the GDS of um_fa_gla_1, and inv_f_oversized_margin (spec:gla_margin) with the same build. All are caught in every sign-off run.
    * - R5
      - One transient costs more than the plan assumed, so characterisation overruns its row.
      - major
@@ -44,7 +44,7 @@ Findings
      - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
      - major
      - A static-current row of 60 uA for each GLA cell, and the study's rail current.
-     - The row maj3_gla_static_current, judged at tt and ss by the maj3_levels bench on the extracted netlist, and gla_static_current, which stands pending until the gla_levels bench of um_fa_gla_1 exists. The leakage states of the committed libraries, from the characteriser's operating points of the extracted um_fa_gla_1, give at most 59.07 uW at tt (49.2 uA) and 26.96 uW at ss (25.0 uA).
+     - The rows maj3_gla_static_current and gla_static_current, judged at tt and ss by the maj3_levels and gla_levels benches on the extracted netlists. The adder draws at most 49.227 uA at tt and 24.966 uA at ss, and the majority cell 34.494 uA and 17.437 uA (the levels document). ``test_current_with_no_input_high_is_the_holding_nmos`` and ``test_adder_current_against_the_ground_return_of_a_settled_transient`` in ``tests/test_levels.py`` compare one state's current of each cell with a second simulation. The leakage states of the committed libraries, from the characteriser's operating points of the extracted um_fa_gla_1, give at most 59.07 uW at tt (49.2 uA) and 26.96 uW at ss (25.0 uA).
    * - R7
      - The sizing loop had no stated bounds, so it would size for margin alone.
      - minor
@@ -69,17 +69,17 @@ Findings
      - At 60 uA a cell, a row of narrow GLA cells still overloads the rail, because the rail beside a strap feeds 75.6 um of cells.
      - major
      - A static-current row of 5.8 uA per um of drawn width for every GLA cell.
-     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). um_fa_gla_1 was sized on its schematic to at most 50 uA and is drawn 14.88 um wide (``umpire-adders draw``), so its extracted 49.2 uA at tt is 3.31 uA/um. ``tests/test_gla_hand.py`` checks that schematic current in one state against a sum of single-device currents to 0.1%. The row gla_static_current_per_width stands pending until the gla_levels bench judges it, and the unit case just past 5.8 uA/um comes with that bench.
+     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). um_fa_gla_1 was sized on its schematic to at most 50 uA and is drawn 14.88 um wide (``umpire-adders draw``). The gla_levels bench measures 3.308 uA/um at tt and 1.678 uA/um at ss, and at most 3.693 uA/um at -40 C and 125 C, which meet the rows gla_static_current_per_width and gla_static_current_temperature. ``tests/test_gla_hand.py`` checks that schematic current in one state against a sum of single-device currents to 0.1%. ``test_adder_current_per_width_either_side_of_the_row`` in ``tests/test_levels.py`` gives the bench 5.801 uA/um and 5.799 uA/um.
    * - R12
      - um_fa_gla_2 had no GLA rows, and um_maj3_gla_1 no mismatch row.
      - major
      - The gla2\_ rows from a gla2_levels bench, and maj3_gla_margin_mismatch.
-     - Those rows of the specification, each pending until its bench exists.
+     - maj3_gla_margin_mismatch, which the maj3_levels bench meets with a least sample margin of 277.5 mV at tt. The gla2\_ rows stand pending until um_fa_gla_2 and its gla2_levels bench exist. The gla_levels bench of um_fa_gla_1 is the same command with the adder's table of three decoders, so the second drive needs only its own table entry.
    * - R13
      - A mismatch sample with a margin of a few millivolts can leave a decoder output near mid-rail, which the next gate may read wrong.
      - major
      - Every bench counts the outputs of the eight input states that miss the truth table or the 10% rail band, and output_errors rows judge every sample.
-     - The rows gla\_, gla2\_ and maj3_gla_output_errors_mismatch, pending until the benches exist, and the run below.
+     - The rows gla\_ and maj3_gla_output_errors_mismatch, which both benches meet with no output missed in 30 samples at tt, the row gla2_output_errors_mismatch, pending until um_fa_gla_2 exists, and the run below. ``test_adder_output_band`` and ``test_output_band`` in ``tests/test_levels.py`` hold outputs 1 mV inside and outside the band.
    * - R14
      - With a period that every run meets, timing repair leaves the baseline's critical path alone, and the verdict depends on the period.
      - major
@@ -114,7 +114,7 @@ Findings
      - The sizing loop's write-back to the CDL would stop the INV_f fault patches from applying.
      - minor
      - A committed script writes both INV_f patches from the current CDL.
-     - ``tests/faults/inv_f_patch.py`` writes the patch of inv_f_oversized_logic from the current CDL, and ``tests/test_faults.py`` checks that every patch under ``tests/faults`` applies to the tree and that the committed INV_f patch equals the script's output. The margin patch comes from the same script with a smaller multiple when the gla_levels bench exists.
+     - ``tests/faults/inv_f_patch.py`` writes the patch of inv_f_oversized_logic from the current CDL, and ``tests/test_faults.py`` checks that every patch under ``tests/faults`` applies to the tree and that the committed INV_f patch equals the script's output. The patch of inv_f_oversized_margin comes from the same script with 2.5 times, and the same test holds it.
    * - R21
      - 5.8 uA/um is all of Metal1's average-current allowance, with nothing left for switching current.
      - minor
@@ -135,13 +135,13 @@ A second reading of the plan and the specification raised five cases. Each had a
      - what was run and done
    * - 1
      - A 60 uA limit lets narrow GLA cells overload the rail about twofold.
-     - It held. The first layout of um_maj3_gla_1 drew 45.65 uA at tt over 7.68 um, 5.94 uA/um, above the 5.8 uA/um of maj3_gla_static_current_per_width. The cell was resized in its CDL (input NMOS 0.15/0.7, input PMOS 0.26/0.3, INV_x 0.15/1.3 and 0.15/0.5, W/L in um). The new layout is 8.64 um wide and its extracted netlist drew at most 34.5 uA at tt (3.99 uA/um) and 17.4 uA at ss, with a least INV_e margin of 312 mV at tt and 270 mV at ss and X on its rail in all eight states. With no input high the only path from VDD to VSS is the NMOS of INV_x, and that device alone, biased at the same q0 of 1.13 V at tt, drew 14.21 uA against the cell's 14.22 uA, which checks the current figure at one point. The row stays pending until the maj3_levels bench judges it.
+     - It held. The first layout of um_maj3_gla_1 drew 45.65 uA at tt over 7.68 um, 5.94 uA/um, above the 5.8 uA/um of maj3_gla_static_current_per_width. The cell was resized in its CDL (input NMOS 0.15/0.7, input PMOS 0.26/0.3, INV_x 0.15/1.3 and 0.15/0.5, W/L in um). The new layout is 8.64 um wide and its extracted netlist drew at most 34.5 uA at tt (3.99 uA/um) and 17.4 uA at ss, with a least INV_e margin of 312 mV at tt and 270 mV at ss and X on its rail in all eight states. With no input high the only path from VDD to VSS is the NMOS of INV_x, and that device alone, biased at the same q0 of 1.13 V at tt, drew 14.21 uA against the cell's 14.22 uA, which checks the current figure at one point. The maj3_levels bench now judges the row, at 3.992 uA/um at tt.
    * - 2
      - um_fa_gla_2 has no GLA rows and um_maj3_gla_1 no mismatch row.
-     - The specification now has the gla2\_ rows and maj3_gla_margin_mismatch. No simulation was run, because um_fa_gla_2 is not drawn and the resized um_maj3_gla_1 keeps a margin of 270 mV, far beyond a 30 mV offset. The rows stand pending until their benches exist.
+     - The specification now has the gla2\_ rows and maj3_gla_margin_mismatch. No simulation was run, because um_fa_gla_2 is not drawn and the resized um_maj3_gla_1 keeps a margin of 270 mV, far beyond a 30 mV offset. The maj3_levels bench now meets maj3_gla_margin_mismatch, and the gla2\_ rows stand pending until um_fa_gla_2 exists.
    * - 3
      - The mismatch row can pass a sample whose outputs are wrong.
-     - With Q forced 3 mV past INV_e's threshold, E rested at 0.52 V and 0.68 V at tt (0.46 V and 0.62 V at ss), close to mid-rail as the case says. In um_maj3_gla_1 the restoring inverter still read both right and X reached its rail, but a following gate whose threshold lies further from VDD/2 would not. The output_errors rows of the specification judge the settled outputs in every sample, and stand pending until the benches exist.
+     - With Q forced 3 mV past INV_e's threshold, E rested at 0.52 V and 0.68 V at tt (0.46 V and 0.62 V at ss), close to mid-rail as the case says. In um_maj3_gla_1 the restoring inverter still read both right and X reached its rail, but a following gate whose threshold lies further from VDD/2 would not. The output_errors rows of the specification judge the settled outputs in every sample, and both levels benches now meet them at tt.
    * - 4
      - The study can report a shorter path only because the baseline was not repaired.
      - Not run here, because no block is routed yet. The rule is stated in the pending row of the block study.

@@ -1,0 +1,176 @@
+Ganged-node levels
+==================
+
+A ganged-logic cell works only while the four rest levels of its node Q stay apart and every decoder's threshold lies between the two levels beside it. The levels benches measure this on the extracted netlist of each cell, with nominal wiring, and print the figures that the GLA rows of the specification judge. The gla_levels bench holds um_fa_gla_1, and the maj3_levels bench holds um_maj3_gla_1. Both are ``python -m umpire_adders.benches.levels CELL``, which sign-off runs as a [[bench]] command at every corner, temperature, supply and mismatch sample that a row asks for.
+
+Method
+------
+
+The bench writes one ngspice deck around the extracted netlist. It first takes an operating point in each of the eight input states and reads the level of Q, the settled level of every output and the current drawn from VDD. A source is then connected to Q inside the cell through a resistor of 1e15 ohm, which the deck lowers to 1 mohm, and a DC sweep of that source from 0 V to VDD in 1 mV steps gives each decoder's output with its real load. A decoder's threshold is the Q voltage at which its output crosses VDD/2, interpolated between sweep points. Both parts come from one parse of the netlist, so a mismatch sample draws its devices once for the levels and the thresholds alike.
+
+The level qk is that of the states with k inputs high. Decoder k (INV_d for k = 0, INV_e for k = 1, INV_f for k = 2) has two margins. The upper one is qk less the threshold, and the lower one is the threshold less q(k+1). Each takes the state of its level nearest the threshold, so all eight states count. margin_min_mv is the least of the six margins of the adder, or of the two of the majority cell. output_errors counts the settled outputs of the eight states that miss the truth table or lie more than 10% of VDD from their rail. The static current figures are the largest current over the eight states (idd_max_ua) and that current over the cell width of the committed LEF (idd_per_width_max).
+
+A bench run that cannot produce a figure fails. A missing state line, an unreadable number, an ngspice error, a missing sweep column or a decoder output that does not cross VDD/2 exactly once each stop the run with one line that names the cell and the corner.
+
+Every figure below comes from ``signoff run signoff/umpire.toml --only spec`` at commit c262033 on 2026-12-22, read from the output of each bench run. The ss corner is slow devices at 1.08 V and 125 C. The mismatch samples are sign-off's 30 fixed seeds at tt.
+
+um_fa_gla_1
+-----------
+
+.. list-table:: Q and the supply current in each input state (A, B, CI)
+   :header-rows: 1
+
+   * - state
+     - Q at tt (V)
+     - current at tt (uA)
+     - Q at ss (V)
+     - current at ss (uA)
+   * - 000
+     - 0.8014
+     - 48.470
+     - 0.7368
+     - 24.966
+   * - 001, 010, 100
+     - 0.6481
+     - 49.227
+     - 0.5972
+     - 23.857
+   * - 011, 101, 110
+     - 0.4743
+     - 47.238
+     - 0.4323
+     - 23.205
+   * - 111
+     - 0.3355
+     - 44.516
+     - 0.3097
+     - 22.429
+
+The three states of one level give the same figures to the printed digit, because the extraction carries no wire resistance and the three input inverters have the same sizes.
+
+.. list-table:: Decoder thresholds and margins
+   :header-rows: 1
+
+   * - decoder
+     - threshold at tt (V)
+     - upper, lower margin at tt (mV)
+     - threshold at ss (V)
+     - upper, lower margin at ss (mV)
+   * - INV_d (q0, q1)
+     - 0.7166
+     - 84.8, 68.4
+     - 0.6464
+     - 90.5, 49.2
+   * - INV_e (q1, q2)
+     - 0.5562
+     - 91.9, 81.9
+     - 0.5006
+     - 96.5, 68.3
+   * - INV_f (q2, q3)
+     - 0.4123
+     - 62.0, 76.8
+     - 0.3626
+     - 69.7, 53.0
+
+The least margin is 62.0 mV at tt (INV_f against q2) and 49.2 mV at ss (INV_d against q1). The largest current is 49.227 uA at tt, 3.308 uA/um of the 14.88 um cell, and 24.966 uA at ss. S and CO settle on their rails in all eight states at both corners. Over the 30 mismatch samples at tt the least margin ranged from 40.1 mV to 64.3 mV (mean 54.4 mV, standard deviation 6.9 mV), no output missed, and the largest current was 53.344 uA.
+
+The cell is still sized for tt at 25 C and ss at 125 C alone, and it fails its rows at the other temperatures.
+
+.. list-table:: Least margin, output errors and current at the other points
+   :header-rows: 1
+
+   * - point
+     - margins D upper, D lower, E upper, E lower, F upper, F lower (mV)
+     - output errors
+     - largest current (uA, uA/um)
+   * - tt, -40 C
+     - 150.2, 17.4, 95.8, 121.3, -4.3, 155.1
+     - 3
+     - 53.265, 3.580
+   * - tt, 125 C
+     - -10.0, 139.1, 109.0, 24.0, 166.7, -49.7
+     - 2
+     - 54.955, 3.693
+   * - ss, -40 C
+     - 249.9, -100.7, 133.6, 181.4, -118.6, 242.2
+     - 6
+     - 31.214, 2.098
+   * - tt, 1.14 V
+     - 102.0, 50.8, 84.7, 94.5, 37.3, 95.8
+     - 0
+     - 41.096, 2.762
+   * - tt, 1.26 V
+     - 67.3, 86.4, 99.7, 69.9, 86.0, 57.0
+     - 0
+     - 58.587, 3.937
+
+Cold moves the thresholds of INV_d and INV_f toward the middle while the levels spread, so the lower margin of INV_d and the upper margin of INV_f fail. Heat moves them the other way. Both decoders pair a long device with a short one of the other polarity, and the two drift apart with temperature. Over 30 mismatch samples the least margin ranged from -29.0 mV to 8.2 mV at tt and -40 C, and from -63.3 mV to -31.3 mV at tt and 125 C, with up to 4 outputs wrong in a sample at each.
+
+um_maj3_gla_1
+-------------
+
+.. list-table:: Q and the supply current in each input state (A, B, C)
+   :header-rows: 1
+
+   * - state
+     - Q at tt (V)
+     - current at tt (uA)
+     - Q at ss (V)
+     - current at ss (uA)
+   * - 000
+     - 1.1315
+     - 14.216
+     - 1.0295
+     - 6.981
+   * - 001, 010, 100
+     - 0.8916
+     - 34.494
+     - 0.8524
+     - 17.437
+   * - 011, 101, 110
+     - 0.2630
+     - 30.764
+     - 0.2663
+     - 16.433
+   * - 111
+     - 0.0478
+     - 9.660
+     - 0.0429
+     - 4.746
+
+INV_e's threshold is 0.5750 V at tt and 0.5367 V at ss. Its upper and lower margins are 316.6 mV and 311.9 mV at tt, and 315.8 mV and 270.4 mV at ss. The largest current is 34.494 uA at tt, 3.992 uA/um of the 8.64 um cell, and 17.437 uA at ss. X settles on its rail in all eight states at both corners. Over the 30 mismatch samples at tt the least margin ranged from 277.5 mV to 310.8 mV, with no output missed.
+
+At -40 C and 125 C the cell keeps at least 238.9 mV (tt, 125 C) and decodes every state, and the largest current per width is 4.660 uA/um (tt, -40 C). With the supply at 1.14 V and 1.26 V the least margin is 295.5 mV. Over 30 mismatch samples at each of -40 C and 125 C the least margin is 206.2 mV, with no output missed.
+
+Checks of the bench
+-------------------
+
+Each kind of figure was compared at one point at tt with a second simulation, in ``tests/test_levels.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second simulation
+     - agreement
+   * - q_100_v of both cells
+     - a transient from the far rail (0 V for the majority cell, VDD for the adder) that settles by 50 ns
+     - 0.2 mV
+   * - threshold_e_v of um_maj3_gla_1, threshold_f_v of um_fa_gla_1
+     - a falling ramp of Q over 60 us, against the bench's rising sweep
+     - 0.3 mV
+   * - idd_000_ua of um_maj3_gla_1
+     - the NMOS of INV_x alone, biased at q0, which carries all the current in that state
+     - within 1%, never below
+   * - idd_100_ua of um_fa_gla_1
+     - the current returned through VSS at the end of a settled transient
+     - 1%
+
+The adder's ground-return transient uses Gear integration. With ngspice's default trapezoidal method, the supply currents of the adder at rest ring between about 48.0 uA and 50.4 uA with a period near 11 ns while Q, D and E stay within 10 uV, so a static current read from a transient is taken with Gear integration.
+
+The unit tests of the bench give margins of 25.1 mV and 24.9 mV and currents of 5.801 uA/um and 5.799 uA/um, outputs 1 mV inside and outside the 10% band, the least margin and the largest current in both orders, and a missing, garbled or non-crossing ngspice output, which must fail.
+
+Fault
+-----
+
+inv_f_oversized_margin lengthens MPF, the PMOS of INV_f, 2.5 times (0.70 um to 1.75 um) in the CDL. Its patch comes from ``tests/faults/inv_f_patch.py``, as the patch of inv_f_oversized_logic does with 24 times. The weaker pull-up lowers INV_f's threshold toward q3. In the sign-off run at commit c262033, spec:gla_margin caught it with a least margin of 41.1 mV at tt and 16.5 mV at ss. The multiple was chosen from the bench run on copies of the extracted netlist with MPF lengthened 1.5 to 6 times, from a script that was not committed. At 2.5 times no output missed at tt or ss, at 4 times one output missed at ss, so the fault lowers the margin without breaking the logic.

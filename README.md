@@ -19,8 +19,8 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell | function | state |
 |---|---|---|
-| um_fa_gla_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; its gla_levels bench is not written yet |
-| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block |
+| um_fa_gla_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; the gla_levels bench finds every gla_ row met at tt, ss and in mismatch at 25 C, and the margin and output-error rows missed at -40 C and 125 C, where the cell is not sized yet |
+| um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; the maj3_levels bench finds every maj3_gla_ row met |
 
 Every cell of the plan that is not built yet has a `plan:` row in `signoff/pending`.
 
@@ -34,5 +34,5 @@ Every cell of the plan that is not built yet has a `plan:` row in `signoff/pendi
 | views/lef, views/lib, views/verilog | committed views, each naming its generator |
 | blocks/ | the tour block and its flow configuration |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| doc/ | the row template, the rule table, characterisation, the tour block, the design review table and the CI budget |
+| doc/ | the row template, the rule table, characterisation, the ganged-node levels, the tour block, the design review table and the CI budget |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
