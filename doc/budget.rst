@@ -6,31 +6,38 @@ CI must finish within 60 minutes on two cores, and the plan gives it 55. The sta
 Stage times
 -----------
 
-The two-core column comes from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commit 57a5c69 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of the same commit, on this machine's 8 cores. Both runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0.
+The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69 and e5948f4 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. All three runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - 8 cores
-     - 2 cores
+     - 8 cores, 57a5c69
+     - 2 cores, 57a5c69
+     - 2 cores, e5948f4
      - plan, on 2 cores
    * - install (Python environment from PyPI)
      - 5 s
      - 4 s
+     - 12 s
      - 3 min
    * - build (draw, extract, characterise, LEF, Verilog, tour block)
      - 134 s
      - 358 s
+     - 855 s
      - 30 min
    * - test (pytest and the sign-off run)
      - 46 s
      - 79 s
+     - 295 s
      - 20 min
    * - whole run
      - 185 s
      - 441 s
+     - 1162 s
      - 55 min
+
+In the sign-off run of e5948f4 on two cores the spec check took 220 s, the longest of all checks, and the six faults 41 s. Its build stage took more than twice as long as that of 57a5c69, though the characteriser did not change between the two commits and ran the same 1848 transients. The characteriser printed 511.1 and 601.3 core-seconds for um_fa_gla_1 at tt and ss, and 171.0 and 188.2 for um_maj3_gla_1, about 2.3 times the figures of the table below. The design review measured a loaded two-core run at 404 to 456 core-seconds a corner for the adder, so the cost of a transient on this machine varies by more than a factor of two from run to run.
 
 On the clone of the two-core run, each step below was then timed again alone under ``taskset -c 0,1``.
 
@@ -82,3 +89,8 @@ Of the 312 transients of um_maj3_gla_1, 294 are the 49 grid points of six arcs, 
 ``umpire-adders cost`` times one transient of two um_maj3_gla_1 in a chain (28 extracted transistors) at the grid's slowest point, 2.5074 ns into 300 fF, with 15 ns holds and a 0.1 ns step. It runs five transients in one process and subtracts a run with none. Three runs at commit 1362f97, each on one core, gave 0.122 s, 0.122 s and 0.125 s at tt, and 0.115 s, 0.117 s and 0.118 s at ss.
 
 A transient of um_fa_gla_1 costs 0.36 s at tt and 0.39 s at ss in that run, against 0.21 s and 0.26 s for um_maj3_gla_1, because its sum settles more than a nanosecond after an input edge and every hold is longer. Two GLA full adders at that cost, the majority cell, and seven static cells of twelve arcs or fewer at the majority cell's cost per transient come to about 50 core-minutes at two corners, which is the whole of the plan's row. A static adder that costs more per transient than um_maj3_gla_1 therefore needs a coarser step or shorter holds, and this table must show its figures when it lands.
+
+Levels benches
+--------------
+
+Sign-off runs each levels bench once for every corner, temperature, supply and mismatch sample that the cell's rows ask for. Each bench runs 98 times a sign-off run: tt and ss, tt and ss at -40 C and 125 C, tt at 1.14 V and 1.26 V, and 30 mismatch samples at tt at each of 25 C, -40 C and 125 C. A run is one ngspice process with eight operating points and one DC sweep of 1201 points. At commit c262033, one run at tt on one core took 1.54 s for um_fa_gla_1 and 0.85 s for um_maj3_gla_1 (``/usr/bin/time`` under ``taskset -c 3``), so the two benches cost about 235 core-seconds a sign-off run. ``taskset -c 0,1 signoff run signoff/umpire.toml --only spec`` at the same commit took 128 s of wall time, against the 64 s that the spec check took in a whole sign-off run on eight cores. The fault inv_f_oversized_margin runs the row gla_margin alone, at tt and ss.

@@ -393,7 +393,7 @@ def _simulate(folder, name, text, files=None):
 
 
 def _instance(name):
-    """The instance line of a cell with every port on a node of its own lower-case name but VSS."""
+    """The instance line of a cell, each port on a node named after it in lower case."""
     cell = cells.get(name)
     nodes = [port.lower() for port in cell.ports[:-1]] + ["vss"]
     return f"x1 {' '.join(nodes)} {name}"
@@ -489,7 +489,7 @@ print lone
 def test_adder_current_against_the_ground_return_of_a_settled_transient(bench_folder):
     """State 100 draws the adder's largest current at tt; here it is read where it returns to VSS."""
     # With the default trapezoidal method the supply currents of this cell ring by about 2.5% at
-    # rest, with every node still, so the transient integrates by Gear's method.
+    # rest while Q, D and E stay within 10 uV, so the transient integrates by Gear's method.
     figures = _bench(bench_folder, ADDER)
     assert figures["idd_100_ua"] == figures["idd_max_ua"]
     found = _simulate(bench_folder / "ground", "ground", f"""* supply current of state 100 at VSS after settling
