@@ -136,7 +136,7 @@ def _settled(cell, changed=None):
     settled = {}
     for values, expected in cell.truth_table():
         state = levels.label(cell, values)
-        settled[state] = {"X": VDD * expected["X"]}
+        settled[state] = {name: VDD * bit for name, bit in expected.items()}
     settled.update(changed or {})
     return settled
 
@@ -154,13 +154,10 @@ def test_output_band(cell, state, level, errors):
     assert levels.output_errors(settled, cell, VDD) == errors
 
 
-def _falling_sweep(axis, e_threshold, f_threshold):
-    """A sweep of q with e and f falling through VDD/2 at their thresholds."""
-    return {
-        "q": axis,
-        "e": [VDD / 2 - 10 * (value - e_threshold) for value in axis],
-        "f": [VDD / 2 - 10 * (value - f_threshold) for value in axis],
-    }
+def _falling_sweep(axis, **thresholds):
+    """A sweep of q with each named decoder output falling through VDD/2 at its threshold."""
+    return {"q": axis, **{node: [VDD / 2 - 10 * (value - threshold) for value in axis]
+                          for node, threshold in thresholds.items()}}
 
 
 @pytest.mark.parametrize("e_threshold, f_threshold, least", [
@@ -171,7 +168,7 @@ def test_least_margin_over_decoders(cell, e_threshold, f_threshold, least):
     table = levels.Ganged("q", (levels.Decoder("E", "e", 1), levels.Decoder("F", "f", 2)))
     rest = _rest((0.9, 0.9, 0.9), (0.3, 0.3, 0.3))
     states = {state: {"q": q, "x": 0.0, "idd": -1e-5} for state, q in rest.items()}
-    sweep = _falling_sweep([0.0, 1.2], e_threshold, f_threshold)
+    sweep = _falling_sweep([0.0, 1.2], e=e_threshold, f=f_threshold)
     result = {name: value for name, value, _ in levels.figures(cell, table, states, sweep, VDD, 8.64)}
     sides = [result[name] for name in ("margin_e_q1_mv", "margin_e_q2_mv", "margin_f_q2_mv", "margin_f_q3_mv")]
     assert result["margin_min_mv"] == pytest.approx(least)
@@ -179,21 +176,15 @@ def test_least_margin_over_decoders(cell, e_threshold, f_threshold, least):
     assert sorted(sides)[1] > least
 
 
-def _adder_states(rest, settled=None, idd=None):
+def _adder_states(rest, idd=None):
     adder = cells.get(ADDER)
-    states = {}
-    for values, expected in adder.truth_table():
-        state = levels.label(adder, values)
-        outputs = (settled or {}).get(state, {name: VDD * bit for name, bit in expected.items()})
-        states[state] = {"q": rest[state], "s": outputs["S"], "co": outputs["CO"],
-                         "idd": -(idd or {}).get(state, 20e-6)}
-    return states
+    return {state: {"q": rest[state], "s": outputs["S"], "co": outputs["CO"],
+                    "idd": -(idd or {}).get(state, 20e-6)}
+            for state, outputs in _settled(adder).items()}
 
 
 def _adder_sweep(d_threshold, e_threshold, f_threshold):
-    axis = [0.0, 1.2]
-    return {"q": axis, **{node: [VDD / 2 - 10 * (value - threshold) for value in axis]
-                          for node, threshold in (("d", d_threshold), ("e", e_threshold), ("f", f_threshold))}}
+    return _falling_sweep([0.0, 1.2], d=d_threshold, e=e_threshold, f=f_threshold)
 
 
 def _adder_figures(states, sweep, width=14.88):
@@ -263,9 +254,7 @@ def test_adder_largest_current_in_both_orders(largest, smaller):
 ])
 def test_adder_output_band(state, output, level, errors):
     adder = cells.get(ADDER)
-    settled = {}
-    for values, expected in adder.truth_table():
-        settled[levels.label(adder, values)] = {name: VDD * bit for name, bit in expected.items()}
+    settled = _settled(adder)
     settled[state][output] = level
     assert levels.output_errors(settled, adder, VDD) == errors
 
