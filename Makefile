@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract characterise views update-views tour test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain drc-cases test test-rules pytest signoff clean
 
 all: views extract characterise tour
 
@@ -58,7 +58,24 @@ tour: gds
 $(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/lib/*.lib blocks/tour.v blocks/tour/*)
 	$(TOOL) tour
 
-test: all pytest signoff
+# CHAINS picks the tour block's chains (adder, mirror), every one when unset.
+tour-carry: tour
+	openroad -no_init -no_splash -exit blocks/tour_carry.tcl
+
+fa-area:
+	bash blocks/fa_bit/run.sh
+
+# The width search of the static adder on its carry chain. It prints the chosen widths and the next
+# best ones and writes cells/um_fa_mirror_1.sizing.csv, but leaves the schematic as it is.
+size-chain: install
+	$(TOOL) size-chain um_fa_mirror_1
+
+# The generators drawn at the sizes of tests/cases/drc/sizes.toml, checked by the kit's DRC alone.
+drc-cases: install
+	$(TOOL) draw-cases
+	signoff run signoff/cases.toml --only drc
+
+test: all pytest drc-cases signoff
 
 pytest: install
 	PYTHONPATH=src $(PYTHON) -m pytest -q

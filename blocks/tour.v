@@ -5,7 +5,9 @@ module tour (
   input  wire       carry_in,
   output reg  [3:0] sum,
   output reg        carry_out,
-  output reg        carry_out_fa
+  output reg        carry_out_fa,
+  output reg  [3:0] sum_mirror,
+  output reg        carry_out_mirror
 );
 
   reg  [3:0] a_q;
@@ -14,6 +16,8 @@ module tour (
   wire [4:0] carry;
   wire [4:0] carry_fa;
   wire [3:0] sum_fa;
+  wire [4:0] carry_mirror;
+  wire [3:0] sum_mirror_next;
 
   // input registers
   always @(posedge clk) begin
@@ -38,11 +42,21 @@ module tour (
   um_fa_gla_1 adder2 (.A(a_q[2]), .B(b_q[2]), .CI(carry_fa[2]), .S(sum_fa[2]), .CO(carry_fa[3]));
   um_fa_gla_1 adder3 (.A(a_q[3]), .B(b_q[3]), .CI(carry_fa[3]), .S(sum_fa[3]), .CO(carry_fa[4]));
 
+  // mirror full-adder chain
+  assign carry_mirror[0] = carry_in_q;
+
+  um_fa_mirror_1 mirror0 (.A(a_q[0]), .B(b_q[0]), .CI(carry_mirror[0]), .S(sum_mirror_next[0]), .CO(carry_mirror[1]));
+  um_fa_mirror_1 mirror1 (.A(a_q[1]), .B(b_q[1]), .CI(carry_mirror[1]), .S(sum_mirror_next[1]), .CO(carry_mirror[2]));
+  um_fa_mirror_1 mirror2 (.A(a_q[2]), .B(b_q[2]), .CI(carry_mirror[2]), .S(sum_mirror_next[2]), .CO(carry_mirror[3]));
+  um_fa_mirror_1 mirror3 (.A(a_q[3]), .B(b_q[3]), .CI(carry_mirror[3]), .S(sum_mirror_next[3]), .CO(carry_mirror[4]));
+
   // output registers
   always @(posedge clk) begin
-    sum          <= sum_fa;
-    carry_out    <= carry[4];
-    carry_out_fa <= carry_fa[4];
+    sum              <= sum_fa;
+    carry_out        <= carry[4];
+    carry_out_fa     <= carry_fa[4];
+    sum_mirror       <= sum_mirror_next;
+    carry_out_mirror <= carry_mirror[4];
   end
 
 endmodule

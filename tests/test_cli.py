@@ -28,21 +28,24 @@ def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, com
     assert list(out.iterdir()) == []
 
 
-@pytest.mark.parametrize("case, line, message", [
-    ("fa_names", 2, "um_fa_gla_1 has no device MNF"),
-    ("fa_nets", 16, "um_fa_gla_1: MNF joins FX and VSS, but its columns hold ['F', 'VSS']"),
-    ("fa_wide", 14, "um_fa_gla_1: MNE is 1000 nm wide; the row holds 960 nm"),
+@pytest.mark.parametrize("cell, case, line, message", [
+    ("um_fa_gla_1", "fa_names", 2, "um_fa_gla_1 has no device MNF"),
+    ("um_fa_gla_1", "fa_nets", 16, "um_fa_gla_1: MNF joins FX and VSS, but its columns hold ['F', 'VSS']"),
+    ("um_fa_gla_1", "fa_wide", 14, "um_fa_gla_1: MNE is 1000 nm wide; the row holds 960 nm"),
+    ("um_fa_mirror_1", "mirror_names", 2, "um_fa_mirror_1 has no device MNCCI"),
+    ("um_fa_mirror_1", "mirror_nets", 7, "um_fa_mirror_1: MNCA2 joins NCX and VSS, but its columns hold ['NC2', 'VSS']"),
+    ("um_fa_mirror_1", "mirror_wide", 11, "um_fa_mirror_1: MPCCI is 1300 nm wide; the row holds 1240 nm"),
 ])
-def test_adder_schematic_that_the_generator_cannot_draw_is_refused(monkeypatch, tmp_path, capsys, case, line,
+def test_adder_schematic_that_the_generator_cannot_draw_is_refused(monkeypatch, tmp_path, capsys, cell, case, line,
                                                                    message):
-    path = CASES / case / "um_fa_gla_1.cdl"
+    path = CASES / case / f"{cell}.cdl"
     real = cells.Cell.schematic
     monkeypatch.setattr(cells.Cell, "schematic",
-                        property(lambda cell: path if cell.name == "um_fa_gla_1" else real.fget(cell)))
+                        property(lambda other: path if other.name == cell else real.fget(other)))
     views = {p: p.read_bytes() for p in (rules.ROOT / "views").rglob("*") if p.is_file()}
     out = tmp_path / "out"
 
-    assert cli.main(["draw", "um_fa_gla_1", "--out", str(out)]) == 1
+    assert cli.main(["draw", cell, "--out", str(out)]) == 1
     printed = capsys.readouterr()
     assert printed.out == ""
     assert printed.err == f"umpire-adders: {path}, line {line}: {message}\n"

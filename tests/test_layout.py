@@ -224,3 +224,120 @@ def test_adder_labels_q_on_metal1():
     text_layer = canvas.table.layer("Metal1_text")
     labels = [label for label in canvas.cell.labels if (label.layer, label.texttype) == text_layer]
     assert "Q" in {label.text for label in labels}
+
+
+def _chain():
+    return cdl.parse(".SUBCKT chain A B C Y VDD VSS\n"
+                     "MN1 Y A N1 VSS sg13_lv_nmos w=0.42u l=0.13u\nMN2 N1 B N2 VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                     "MN3 N2 C VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                     "MP1 Y A P1 VDD sg13_lv_pmos w=0.63u l=0.13u\nMP2 P1 B P2 VDD sg13_lv_pmos w=0.63u l=0.13u\n"
+                     "MP3 P2 C VDD VDD sg13_lv_pmos w=0.63u l=0.13u\n.ENDS\n")["chain"]
+
+
+def _chain_stack(tight_first=False, tight_second=False, single_contact=True):
+    canvas = Canvas("chain")
+    stack = Stack(canvas, _chain(), [
+        D("Y", "Y", name="y", full=True), G("MN1", "MP1", name="a"),
+        D("N1", "P1", bare=("n", "p"), tight=tight_first), G("MN2", "MP2", name="b"),
+        D("N2", "P2", bare=("n", "p"), tight=tight_second), G("MN3", "MP3", name="c"), D("VSS", "VDD", name="rail")],
+        single_contact=single_contact)
+    canvas.frame(stack.right())
+    stack.draw()
+    return canvas, stack
+
+
+def test_tight_column_brings_its_gates_to_the_poly_space():
+    _, loose = _chain_stack()
+    _, tight = _chain_stack(tight_first=True)
+    # Gat.b between the two gates, on the 5 nm grid
+    assert tight.x[3] - tight.x[1] == 130 + 180
+    assert loose.x[3] - loose.x[1] > tight.x[3] - tight.x[1]
+
+
+def test_tight_column_must_be_bare_in_both_rows():
+    with pytest.raises(LayoutError, match="must be bare in every row"):
+        Stack(Canvas("chain"), _chain(), [D("Y", "Y"), G("MN1", "MP1"), D("N1", "P1", bare=("n",), tight=True),
+                                          G("MN2", "MP2"), D("N2", "P2"), G("MN3", "MP3"), D("VSS", "VDD")])
+
+
+def _contacts_in(canvas, x):
+    return [p.bounding_box() for p in canvas.cell.polygons if (p.layer, p.datatype) == canvas.table.layer("Cont")
+            and p.bounding_box()[0][0] < x / 1000 < p.bounding_box()[1][0]]
+
+
+def test_single_contact_heads_take_their_endcaps_on_the_sides():
+    canvas, stack = _chain_stack()
+    rail = stack["rail"]
+    head = stack.strip(rail, "n")
+    # Cnt.a high, M1.c1 endcaps left and right
+    assert (head.x1 - head.x0, head.y1 - head.y0) == (160 + 2 * 50, 160)
+    below = [box for box in _contacts_in(canvas, stack.x[rail]) if box[1][1] < canvas.t.nmos_top / 1000]
+    assert len(below) == 1
+
+
+def test_full_column_keeps_every_contact_that_fits():
+    canvas, stack = _chain_stack()
+    full = _contacts_in(canvas, stack.x[stack["y"]])
+    _, plain = _chain_stack(single_contact=False)
+    assert len(full) == len(_contacts_in(plain.c, plain.x[plain["y"]])) > 2
+
+
+@pytest.mark.parametrize("tight_first, tight_second, sign", [(True, False, 1), (False, True, -1)])
+def test_contact_moves_away_from_a_tight_neighbour(tight_first, tight_second, sign):
+    _, stack = _chain_stack(tight_first, tight_second)
+    gate = stack["b"]
+    dx = stack.contact_dx(gate, 1650, across=True)
+    assert dx * sign > 0
+    # the poly pad keeps Gat.b to the gate across the tight column
+    other = stack.x[gate - 2 * sign]
+    pad_edge = stack.x[gate] + dx - sign * 150
+    assert sign * (pad_edge - other) - 65 >= 180
+
+
+def test_contact_without_a_neighbour_stays_on_its_gate():
+    _, stack = _chain_stack()
+    assert stack.contact_dx(stack["b"], 1650, across=True) == 0
+
+
+def test_contact_keeps_metal1_space_to_a_strip_on_either_side():
+    _, stack = _chain_stack()
+    gate = stack["a"]
+    left = stack.x[gate - 1]
+    dx = stack.contact_dx(gate, 1650, keep_off=[(left - 80, left + 80)])
+    assert stack.x[gate] + dx - 80 >= left + 80 + 180
+    right = stack.x[gate + 1]
+    dx = stack.contact_dx(gate, 1650, keep_off=[(right - 80, right + 80)])
+    assert stack.x[gate] + dx + 80 <= right - 80 - 180
+
+
+def test_contact_with_no_room_names_its_device():
+    _, stack = _chain_stack(tight_first=True, tight_second=True)
+    with pytest.raises(LayoutError, match="no room for the gate contact of MN2 at y = 1650 nm"):
+        stack.contact_dx(stack["b"], 1650, across=True)
+
+
+def test_contact_keeps_off_the_activ_of_a_wide_neighbour():
+    _, stack = _chain_stack()
+    # the n row's Activ reaches 0.90 um, so Cnt.e at 1.00 um has no room
+    with pytest.raises(LayoutError, match="no room for the gate contact of MN2 at y = 1000 nm"):
+        stack.contact_dx(stack["b"], 1000, across=True)
+
+
+def test_riser_lands_each_height_with_its_endcaps_across():
+    canvas = Canvas("riser")
+    canvas.riser(2000, [900, 2000, 2800])
+
+    def boxes(layer):
+        return sorted(tuple(round(v * 1000) for corner in p.bounding_box() for v in corner)
+                      for p in canvas.cell.polygons if (p.layer, p.datatype) == canvas.table.layer(layer))
+
+    assert boxes("Via1") == [(1905, y - 95, 2095, y + 95) for y in (900, 2000, 2800)]
+    # V1.c1 endcaps left and right, V1.c above and below
+    assert boxes("Metal1") == [(1855, y - 105, 2145, y + 105) for y in (900, 2000, 2800)]
+    assert (1900, 900, 2100, 2800) in boxes("Metal2")
+
+
+def test_mirror_adder_fits_its_seventeen_sites():
+    cell = cells.get("um_fa_mirror_1")
+    canvas = generators.get(cell.name)(cdl.load(cell.schematic))
+    assert canvas.width <= 17 * canvas.t.site

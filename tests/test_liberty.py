@@ -106,13 +106,14 @@ def test_committed_library_has_every_cell_with_its_own_footprint(corner):
         assert len(group.find("leakage_power")) == 2 ** len(cells.get(group.args[0]).inputs)
 
 
+@pytest.mark.parametrize("name, footprint", [("um_fa_gla_1", "um_fa_gla"), ("um_fa_mirror_1", "um_fa_mirror")])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_adder_footprint_names_its_topology_and_no_drive(corner):
+def test_adder_footprint_names_its_topology_and_no_drive(corner, name, footprint):
     library = liberty.read(liberty.library_path(VIEWS, CORNERS[corner]))
-    (group,) = [group for group in library.find("cell") if group.args[0] == "um_fa_gla_1"]
-    assert group.attributes["cell_footprint"].strip('"') == "um_fa_gla"
-    others = [cell.footprint for cell in map(cells.get, cells.names()) if cell.name != "um_fa_gla_1"]
-    assert "um_fa_gla" not in others
+    (group,) = [group for group in library.find("cell") if group.args[0] == name]
+    assert group.attributes["cell_footprint"].strip('"') == footprint
+    others = [cell.footprint for cell in map(cells.get, cells.names()) if cell.name != name]
+    assert footprint not in others
 
 
 @pytest.mark.parametrize("name", cells.names())

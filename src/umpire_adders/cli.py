@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cdl, cells, characterise, generators, layout, lef, liberty, rules, template, verilog
+from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, template, verilog
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -14,7 +14,7 @@ class ToolError(Exception):
     pass
 
 
-ERRORS = (rules.RuleError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, liberty.LibertyError,
+ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, liberty.LibertyError,
           ToolError, *characterise.ERRORS)
 TYPICAL = "tt"
 
@@ -108,6 +108,56 @@ def cost(args):
         print(f"one transient of 28 transistors at {name}: {seconds:.3f} s")
 
 
+def size_chain(args):
+    folder = rules.ROOT / "build" / "sizing" / args.cell
+    if args.lib and not args.netlist:
+        raise ToolError("--lib needs --netlist")
+    try:
+        if args.netlist:
+            result = chain.measure_chain(args.cell, args.netlist, folder / "netlist")
+            print(f"{args.cell} chain of {args.netlist}: {chain.describe(result)}; {result.seconds:.1f} s")
+            if args.lib:
+                table = chain.liberty_bit(result, args.lib, args.cell)
+                print(f"{args.cell} in {args.lib}: cell_rise {table.rise * 1000:.2f} ps and cell_fall"
+                      f" {table.fall * 1000:.2f} ps at slews {table.rise_slew:.4g} and {table.fall_slew:.4g} ns"
+                      f" and loads {table.rise_load:.4g} and {table.fall_load:.4g} pF")
+            return 0
+
+        def report(trial):
+            if trial.index == 0:
+                print(chain.table_header())
+            print(chain.table_line(chain.row(trial)), flush=True)
+
+        out = Path(args.out or rules.ROOT / "cells" / f"{args.cell}.sizing.csv")
+        schematic = rules.ROOT / "cells" / f"{args.cell}.cdl"
+        trials = chain.size(args.cell, schematic, folder, chain.workers(), report=report)
+        out.write_text(chain.csv_text(trials, f"umpire-adders size-chain {args.cell} (make size-chain)"))
+        lines = chain.summary(trials)
+    except chain.ChainError as error:
+        raise ToolError(str(error)) from None
+    for line in lines:
+        print(line)
+    seconds = [trial.chain.seconds for trial in trials if trial.chain]
+    print(f"wrote {out}: {len(trials)} points, {len(seconds)} chains of {sum(seconds) / len(seconds):.1f} s"
+          f" each on one core")
+
+
+def draw_cases(args):
+    table = rules.RuleTable.load()
+    row = template.build(table)
+    found = cases.load(args.sizes)
+    listed = cases.listed(args.config)
+    names = [case.name for case in found]
+    if sorted(listed) != sorted(names):
+        raise ToolError(f"{args.config} lists {sorted(listed)}, but {args.sizes} holds {sorted(names)}")
+    out = Path(args.out)
+    if out.exists():
+        shutil.rmtree(out)
+    for case in found:
+        canvas = cases.draw(case, out, table, row)
+        print(f"drew {case.name}: {canvas.width / 1000:.2f} by {row.height / 1000:.2f} um ({case.reason})")
+
+
 def views(args):
     abstract(argparse.Namespace(cells=args.cells, gds=args.gds, out=args.lef_out))
     model(argparse.Namespace(cells=args.cells, out=args.verilog_out, lib=args.lib))
@@ -152,6 +202,11 @@ def main(argv=None):
     command = commands.add_parser("extract", help="extract the drawn cells with signoff extract")
     command.add_argument("cells", nargs="*")
     command.set_defaults(run=extract)
+    command = commands.add_parser("draw-cases", help="draw the size cases of the generators for their DRC run")
+    command.add_argument("--sizes", default=str(cases.SIZES))
+    command.add_argument("--config", default=str(cases.CONFIG))
+    command.add_argument("--out", default="build/cases")
+    command.set_defaults(run=draw_cases)
     command = commands.add_parser("views", help="write the LEF and Verilog views of the drawn cells")
     command.add_argument("cells", nargs="*")
     command.add_argument("--gds", default="build/gds")
@@ -169,6 +224,12 @@ def main(argv=None):
     command = commands.add_parser("cost", help="time one transient of 28 extracted transistors at each corner")
     command.add_argument("--corner", action="append")
     command.set_defaults(run=cost)
+    command = commands.add_parser("size-chain", help="size a static adder's groups on an eight-bit carry chain")
+    command.add_argument("cell")
+    command.add_argument("--out", help="the table of tried points (default: cells/CELL.sizing.csv)")
+    command.add_argument("--netlist", help="measure this netlist or schematic on the chain instead of searching")
+    command.add_argument("--lib", help="with --netlist, the Liberty whose CI to CO arc to set beside it")
+    command.set_defaults(run=size_chain)
     command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
     command.set_defaults(run=tour)
     command = commands.add_parser("rules", help="hold the rule table and row template to the kit")

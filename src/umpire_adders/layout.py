@@ -113,6 +113,25 @@ class Canvas:
         return self.box("Metal1", around(x, y, size + 2 * r("via1_metal1_enclosure"),
                                          size + 2 * r("via1_metal1_endcap")))
 
+    def via1_across(self, x, y):
+        """A Via1 whose Metal1 landing takes its endcaps left and right, for a landing on a track
+        between two wires; returns the Metal1 landing."""
+        r = self.r
+        size = r("via1_size")
+        self.box("Via1", around(x, y, size, size))
+        metal2 = size + 2 * r("via1_metal2_endcap")
+        self.box("Metal2", around(x, y, metal2, metal2))
+        return self.box("Metal1", around(x, y, size + 2 * r("via1_metal1_endcap"),
+                                         size + 2 * r("via1_metal1_enclosure")))
+
+    def riser(self, x, heights):
+        """A vertical Metal2 wire at x joining a Via1 at each height, for a net that must cross the
+        horizontal Metal1 wires between its NMOS and PMOS diffusion."""
+        landings = [self.via1_across(x, y) for y in heights]
+        half = self.r("metal2_width") // 2
+        self.m2(x - half, min(heights), x - half + self.r("metal2_width"), max(heights))
+        return landings
+
     def via1_metal1_half_height(self):
         return (self.r("via1_size") + 2 * self.r("via1_metal1_endcap")) // 2
 
@@ -180,12 +199,16 @@ class Canvas:
 @dataclass(frozen=True)
 class D:
     """A contacted diffusion column: the net of its NMOS and PMOS diffusion, None where there is none.
-    A row named in bare keeps its diffusion between the two gates and has no contact."""
+    A row named in bare keeps its diffusion between the two gates and has no contact. A tight column
+    is bare in both rows and brings its gates to the poly space, so neither gate can take a contact
+    on that side. A full column keeps every contact that fits where the stack draws one contact."""
 
     n: str | None
     p: str | None
     name: str | None = None
     bare: tuple = ()
+    tight: bool = False
+    full: bool = False
 
 
 @dataclass(frozen=True)
@@ -209,15 +232,18 @@ ROWS = ("n", "p")
 class Stack:
     """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given."""
 
-    def __init__(self, canvas, schematic, slots):
+    def __init__(self, canvas, schematic, slots, single_contact=False):
         self.c = canvas
         self.s = schematic
         self.slots = list(slots)
+        self.single_contact = single_contact
         self.used = set()
         self._validate()
         self.x = self._place()
         self.strips = {}
         self.polys = {}
+        self.activ = []
+        self.pads = []
 
     def __getitem__(self, name):
         """The index of the column given that name."""
@@ -253,6 +279,8 @@ class Stack:
                     raise LayoutError(f"{self.c.name}: a break stands between diffusion columns")
                 continue
             if isinstance(slot, D):
+                if slot.tight and set(slot.bare) != {row for row in ROWS if getattr(slot, row)}:
+                    raise LayoutError(f"{self.c.name}: tight diffusion column {index} must be bare in every row")
                 for row in slot.bare:
                     beside = [self.slots[i] for i in (index - 1, index + 1) if 0 <= i < len(self.slots)]
                     if len(beside) < 2 or not all(isinstance(b, G) and getattr(b, row) for b in beside):
@@ -343,7 +371,11 @@ class Stack:
                 step = 0
                 for row, device in self.devices(gate).items():
                     if device:
-                        step = max(step, self._gate_space(gate, column, row) + device.l_nm // 2)
+                        if self.slots[column].tight:
+                            space = -(-r("poly_space") // 2)
+                        else:
+                            space = self._gate_space(gate, column, row)
+                        step = max(step, space + device.l_nm // 2)
                 x[index] = x[index - 1] + step
             else:
                 raise LayoutError(f"{self.c.name}: two diffusion columns stand side by side at {index}")
@@ -407,7 +439,7 @@ class Stack:
             if not device:
                 continue
             y0, y1 = self._row_extent(row, device.w_nm)
-            c.rect("Activ", self.x[index - 1], y0, self.x[index + 1], y1)
+            self.activ.append(c.rect("Activ", self.x[index - 1], y0, self.x[index + 1], y1))
             half = device.l_nm // 2
             c.rect("GatPoly", xc - half, y0 - r("poly_endcap"), xc - half + device.l_nm, y1 + r("poly_endcap"))
             extents[row] = (y0, y1, device.l_nm)
@@ -434,11 +466,13 @@ class Stack:
             raise LayoutError(f"{c.name}: diffusion column {index} has a {row} net but no device beside it")
         size, space, enclosure = r("cont_size"), r("cont_space"), r("cont_activ_enclosure")
         y0, y1 = self._row_extent(row, self.column_height(index, row))
-        c.rect("Activ", self.x[index] - self._end(), y0, self.x[index] + self._end(), y1)
+        self.activ.append(c.rect("Activ", self.x[index] - self._end(), y0, self.x[index] + self._end(), y1))
         low, high = y0 + enclosure, y1 - enclosure
         count = (high - low + space) // (size + space)
         if count < 1:
             raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
+        if self.single_contact and not slot.full:
+            count = 1
         xc = self.x[index]
         boxes = []
         for k in range(count):
@@ -449,13 +483,23 @@ class Stack:
             boxes.append(c.rect("Cont", xc - size // 2, b, xc - size // 2 + size, b + size))
         endcap = r("metal1_cont_endcap")
         side = r("metal1_cont_enclosure")
+        width = max(size + 2 * side, r("metal1_width"))
+        if count == 1 and self.single_contact and not slot.full:
+            # a lone contact takes its endcaps on the sides, so that wires pass close above it
+            box = boxes[0]
+            head = c.m1(xc - size // 2 - endcap, box.y0, xc + size - size // 2 + endcap, box.y1)
+            if net == "VSS" and row == "n":
+                c.m1(xc - width // 2, 0, xc - width // 2 + width, box.y1)
+            if net == "VDD" and row == "p":
+                c.m1(xc - width // 2, box.y0, xc - width // 2 + width, t.height)
+            self.strips[(index, row)] = head
+            return
         bottom = min(b.y0 for b in boxes) - endcap
         top = max(b.y1 for b in boxes) + endcap
         if net == "VSS" and row == "n":
             bottom = 0
         if net == "VDD" and row == "p":
             top = t.height
-        width = max(size + 2 * side, r("metal1_width"))
         self.strips[(index, row)] = c.m1(xc - width // 2, bottom, xc - width // 2 + width, top)
 
     def strip(self, index, row):
@@ -466,8 +510,9 @@ class Stack:
         n, p = self.strip(index, "n"), self.strip(index, "p")
         return self.c.m1(n.x0, n.y0, n.x1, p.y1)
 
-    def gate_contact(self, index, y, dx=0):
-        """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1."""
+    def gate_contact(self, index, y, dx=0, across=False):
+        """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1,
+        whose endcaps lie across the column when across is set, so that it is no taller than a wire."""
         c, r = self.c, self.c.r
         xc = self.x[index] + dx
         size = r("cont_size")
@@ -480,7 +525,69 @@ class Stack:
         c.box("Cont", around(xc, y, size, size))
         width = size + 2 * r("metal1_cont_enclosure")
         height = size + 2 * r("metal1_cont_endcap")
+        if across:
+            width, height = height, width
         return c.box("Metal1", around(xc, y, width, height))
+
+    def contact_dx(self, index, y, across=False, keep_off=()):
+        """The shift nearest the gate's centre at which a poly contact at height y keeps the poly
+        space to every other gate and contact, the Activ spaces to every diffusion, and the Metal1
+        space to each x interval in keep_off; a LayoutError names the device when none does."""
+        r, grid = self.c.r, self.c.grid
+        size = r("cont_size")
+        pad = size + 2 * r("cont_poly_enclosure")
+        metal = size + 2 * r("metal1_cont_endcap") if across else max(size + 2 * r("metal1_cont_enclosure"),
+                                                                        r("metal1_width"))
+        own = self.x[index]
+        width = self._poly_width(index)
+        others = [box for gate, extents in self.polys.items() if gate != index
+                  for box in self._gate_boxes(gate)] + [box for gate, box in self.pads if gate != index]
+
+        def clear(a, b, space):
+            return (a.x1 + space <= b.x0 or b.x1 + space <= a.x0 or
+                    a.y1 + space <= b.y0 or b.y1 + space <= a.y0)
+
+        reach = max(self.x[index + 1] - own, own - self.x[index - 1])
+        for step in sorted(range(-reach // grid, reach // grid + 1), key=lambda k: (abs(k), k)):
+            dx = step * grid
+            xc = own + dx
+            if not self.x[index - 1] < xc < self.x[index + 1]:
+                continue
+            poly = around(xc, y, pad, pad)
+            if dx:
+                poly = Box(min(own - width // 2, poly.x0), poly.y0, max(own - width // 2 + width, poly.x1), poly.y1)
+            cont = around(xc, y, size, size)
+            if not all(clear(poly, box, r("poly_space")) for box in others):
+                continue
+            if not all(clear(poly, box, r("poly_activ_space")) and clear(cont, box, r("poly_cont_activ_space"))
+                       for box in self.activ):
+                continue
+            low, high = xc - metal // 2, xc - metal // 2 + metal
+            if not all(high + r("metal1_space") <= x0 or x1 + r("metal1_space") <= low for x0, x1 in keep_off):
+                continue
+            return dx
+        device = next(d for d in self.devices(index).values() if d)
+        raise self._refuse(device, f"no room for the gate contact of {device.name} at y = {y} nm")
+
+    def place_contact(self, index, y, across=False, keep_off=()):
+        """A gate contact at height y where contact_dx finds room; returns its Metal1."""
+        dx = self.contact_dx(index, y, across, keep_off)
+        r = self.c.r
+        pad = r("cont_size") + 2 * r("cont_poly_enclosure")
+        self.pads.append((index, around(self.x[index] + dx, y, pad, pad)))
+        return self.gate_contact(index, y, dx=dx, across=across)
+
+    def _gate_boxes(self, index):
+        boxes = []
+        xc = self.x[index]
+        for row, (y0, y1, length) in self.polys[index].items():
+            boxes.append(Box(xc - length // 2, y0 - self.c.r("poly_endcap"), xc - length // 2 + length,
+                             y1 + self.c.r("poly_endcap")))
+        if len(self.polys[index]) == 2:
+            n, p = self.polys[index]["n"], self.polys[index]["p"]
+            width = min(n[2], p[2])
+            boxes.append(Box(xc - width // 2, n[1], xc - width // 2 + width, p[0]))
+        return boxes
 
     def metal_half(self):
         """Half the width of a contact's Metal1 or of a strip, whichever is wider."""

@@ -1,9 +1,10 @@
 from ..cells import CellError
-from . import fa_gla, maj3_gla
+from . import fa_gla, fa_mirror, maj3_gla
 
 GENERATORS = {
     "um_maj3_gla_1": maj3_gla.draw,
     "um_fa_gla_1": fa_gla.draw,
+    "um_fa_mirror_1": fa_mirror.draw,
 }
 
 
