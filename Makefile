@@ -65,10 +65,11 @@ tour-carry: tour
 fa-area:
 	bash blocks/fa_bit/run.sh
 
-# The width search of the static adder on its carry chain. It prints the chosen widths and the next
-# best ones and writes cells/um_fa_mirror_1.sizing.csv, but leaves the schematic as it is.
+# The width search of the static adder on its carry chain, from the first guess of its widths. It
+# prints the chosen widths and the next best ones and writes cells/um_fa_mirror_1.sizing.csv, but
+# leaves the schematic as it is.
 size-chain: install
-	$(TOOL) size-chain um_fa_mirror_1
+	$(TOOL) size-chain um_fa_mirror_1 --start cells/um_fa_mirror_1.start.cdl
 
 # The generators drawn at the sizes of tests/cases/drc/sizes.toml, checked by the kit's DRC alone.
 drc-cases: install

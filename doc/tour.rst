@@ -1,7 +1,7 @@
 Tour block
 ==========
 
-The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It registers two 4-bit operands and a carry in, and adds them twice: once in a chain of four um_fa_gla_1 cells, which gives the registered sum and carry_out_fa, and once in a carry chain of four um_maj3_gla_1 cells, which gives carry_out. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
+The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It registers two 4-bit operands and a carry in, and adds them three times: in a chain of four um_fa_gla_1 cells, which gives the registered sum and carry_out_fa, in a chain of four um_fa_mirror_1 cells, which gives sum_mirror and carry_out_mirror, and in a carry chain of four um_maj3_gla_1 cells, which gives carry_out. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,30 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route that the two-core CI run made at commit 57a5c69 (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the carry-in register through the carry of four um_fa_gla_1 cells, 0.36 ns each, and the sum of the last, 1.15 ns, to the register of sum[3]. It arrives at 2.60 ns and meets the 5 ns clock with 2.45 ns of slack.
+In the route that ``make tour`` made on the tree of commit 7e771fc (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the register of b[0] through the carry of four um_fa_gla_1 cells, 0.37 ns each, and the sum of the last to the register of sum[3]. It arrives at 2.63 ns and meets the 5 ns clock with 2.42 ns of slack.
+
+Carry delay a bit
+-----------------
+
+``make tour-carry`` loads the routed block with its extracted parasitics and the typical Liberty into OpenROAD and reports, for each adder chain, the CI to CO delay of every bit for a carry rising and falling into the first bit. The figures below are the mean of the two middle bits, from the route above.
+
+.. list-table:: CI to CO delay a bit in the routed tour block at tt
+   :header-rows: 1
+
+   * - chain
+     - rising carry (ps)
+     - falling carry (ps)
+     - mean (ps)
+   * - um_fa_gla_1
+     - 365.5
+     - 327.1
+     - 346.3
+   * - um_fa_mirror_1
+     - 128.1
+     - 138.8
+     - 133.5
+
+The mirror adder carries 2.6 times faster than the ganged-logic adder. OpenSTA runs with no case analysis, so it takes the slowest of the CI to CO arcs over every side state at each edge, which makes these figures larger than the delay of one side state. The delay from one CO to the next, which adds the wire between the cells, is within 0.7 ps of these figures.
 
 Limits of the present block
 ---------------------------

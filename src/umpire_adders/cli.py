@@ -129,9 +129,10 @@ def size_chain(args):
             print(chain.table_line(chain.row(trial)), flush=True)
 
         out = Path(args.out or rules.ROOT / "cells" / f"{args.cell}.sizing.csv")
-        schematic = rules.ROOT / "cells" / f"{args.cell}.cdl"
+        schematic = Path(args.start or rules.ROOT / "cells" / f"{args.cell}.cdl")
+        command = f"umpire-adders size-chain {args.cell}" + (f" --start {args.start}" if args.start else "")
         trials = chain.size(args.cell, schematic, folder, chain.workers(), report=report)
-        out.write_text(chain.csv_text(trials, f"umpire-adders size-chain {args.cell} (make size-chain)"))
+        out.write_text(chain.csv_text(trials, f"{command} (make size-chain)"))
         lines = chain.summary(trials)
     except chain.ChainError as error:
         raise ToolError(str(error)) from None
@@ -229,6 +230,7 @@ def main(argv=None):
     command.add_argument("--out", help="the table of tried points (default: cells/CELL.sizing.csv)")
     command.add_argument("--netlist", help="measure this netlist or schematic on the chain instead of searching")
     command.add_argument("--lib", help="with --netlist, the Liberty whose CI to CO arc to set beside it")
+    command.add_argument("--start", help="the schematic whose widths the search starts from (default: cells/CELL.cdl)")
     command.set_defaults(run=size_chain)
     command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
     command.set_defaults(run=tour)

@@ -98,7 +98,11 @@ def draw(schematic, table=None, template=None):
 
     # the inverters' contacts first, since each has room on one side only
     strip = stack.strip(stack["co_out"], "n")
-    co_pad = stack.place_contact(stack["co"], level.ci, across=True, keep_off=[(strip.x0, strip.x1)])
+    try:
+        co_pad = stack.place_contact(stack["co"], level.ci, across=True, keep_off=[(strip.x0, strip.x1)])
+    except LayoutError:
+        # a narrower contact, taller than the track, where the gates stand closer
+        co_pad = stack.place_contact(stack["co"], level.ci, keep_off=[(strip.x0, strip.x1)])
     strip = stack.strip(stack["s_out"], "n")
     s_pad = stack.place_contact(stack["s"], level.ci, keep_off=[(strip.x0, strip.x1)])
 
