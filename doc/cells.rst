@@ -56,7 +56,7 @@ A full adder of the library is compared with the bit that Yosys builds from sg13
 
 Running ``extract_fa`` before ``abc``, as the platform does when it maps adders to a library, gives the same five cells. um_fa_gla_1 is therefore two sites wider than the bit that the flow builds without it, and um_fa_mirror_1 twelve sites narrower.
 
-The sg13g2_stdcell figures come from ``make fa-area`` on 2026-12-22, on the tree of commit 0262b8e with uncommitted changes, among them the one-bit block and its script themselves. It ran Yosys 0.69 against revision 0.1.4 of the kit's typical sg13g2_stdcell Liberty (1.20 V, 25 C). The same script, run by hand against revision 0.1.3 of that Liberty, which the platform carries, gives the same cells with and without ``extract_fa``.
+The sg13g2_stdcell figures come from ``make fa-area`` on the tree of commit 10bc84e, which ran Yosys 0.69 against revision 0.1.4 of the kit's typical sg13g2_stdcell Liberty (1.20 V, 25 C). An earlier run of the same script with its Liberty path pointed at revision 0.1.3, which the platform carries, gave the same cells with and without ``extract_fa``.
 
 Mirror adder
 ------------
@@ -91,7 +91,7 @@ um_fa_mirror_1 is the static 28-transistor mirror adder. Its carry gate forms CN
      - 0.74
      - 1.12
 
-Every channel is 0.13 um long. The widths were found by ``make size-chain``, which steps the widths of the four groups of the table above from a first guess and simulates an eight-bit ripple chain of the schematic at tt for each point. Every bit propagates (A high, B low), CI of the first bit rises and falls with a 100 ps ramp, and each bit is loaded by the CI pin of the next and by its own sum gate. The delay a bit is the time from CO of bit 1 to CO of bit 7, divided by six, and the search takes the slower edge. A point is simulated only when the cell's generator draws it in at most 17 sites. The first guess (``cells/um_fa_mirror_1.start.cdl``) took 113.6 ps rising and 148.5 ps falling. The search tried 193 points, of which the generator refused 78, and the chosen point takes 100.0 ps rising and 100.3 ps falling. Its three nearest rivals lie within 0.4 ps of it, so the optimum is flat. The table of every point is ``cells/um_fa_mirror_1.sizing.csv``.
+Every channel is 0.13 um long. The widths were found by ``make size-chain``, which steps the widths of the four groups of the table above from a first guess and simulates an eight-bit ripple chain of the schematic at tt for each point. Every bit propagates (A high, B low), CI of the first bit rises and falls with a 100 ps ramp, and each bit is loaded by the CI pin of the next and by its own sum gate. The delay a bit is the time from CO of bit 1 to CO of bit 7, divided by six, and the search takes the slower edge. A point is simulated only when the cell's generator draws it in at most 17 sites. The first guess (``cells/um_fa_mirror_1.start.cdl``) took 113.6 ps rising and 148.5 ps falling. The search tried 193 points, of which the generator refused 78, and the chosen point takes 100.0 ps rising and 100.3 ps falling. Its three nearest rivals lie within 0.4 ps of it, so the optimum is flat. The table of every point is ``cells/um_fa_mirror_1.sizing.csv``, which ``make size-chain`` wrote on the tree of commit 10bc84e. An earlier run with the same generator and first guess, before that commit, gave the same table.
 
 The series A·B devices went to the least Activ width, because the A·B branch only loads CN and the carry never travels through it. The widths of the parallel A and B devices and of the sum gate stop where the generator's range ends, which the section below gives.
 
@@ -144,4 +144,4 @@ The same chain, run on the extracted netlist at tt, is compared with the typical
      - 111.8
      - 113.2
 
-The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8%. Because the mirror adder's rise and fall differ by only 1%, that test could not tell its edges apart, and it relies on um_fa_gla_1, whose edges differ by 11%, for a swapped edge. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
+The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` refuses a table with its rise and fall exchanged for um_fa_gla_1, whose edges differ by 11%, but not for um_fa_mirror_1, whose edges differ by 1%. That case is a listed miss in the pending list of sign-off. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.

@@ -64,7 +64,7 @@ Findings
      - Two contacted gates need 0.51 um, which does not fit the 0.48 um site pitch.
      - minor
      - Gate positions come from the rule table, and only cell widths and pins snap to the grids.
-     - ``test_wide_inverter_placement`` and ``test_narrow_gate_keeps_poly_space_to_the_contact_activ`` in ``tests/test_layout.py``, and the drc check of sign-off on every cell.
+     - ``test_wide_inverter_placement``, ``test_narrow_gate_keeps_poly_space_to_the_contact_activ`` and ``test_tight_column_brings_its_gates_to_the_poly_space`` in ``tests/test_layout.py``, the drc check of sign-off on every cell, and ``make drc-cases``, which checks the mirror adder's generator at five further sizes with the kit's DRC.
    * - R11
      - At 60 uA a cell, a row of narrow GLA cells still overloads the rail, because the rail beside a strap feeds 75.6 um of cells.
      - major

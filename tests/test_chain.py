@@ -310,14 +310,44 @@ def test_liberty_needs_a_netlist(capsys):
     assert capsys.readouterr().err == "umpire-adders: --lib needs --netlist\n"
 
 
+TOLERANCE = 0.08
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The chain of each adder's extracted netlist and its typical Liberty bit, run once."""
+    found = {}
+
+    def run(cell):
+        if cell not in found:
+            netlist = rules.ROOT / "build" / "extracted" / f"{cell}.spice"
+            library = rules.ROOT / "views" / "lib" / "umpire_adders_tt_1p20V_25C.lib"
+            result = chain.measure_chain(cell, netlist, tmp_path_factory.mktemp(cell))
+            found[cell] = result, chain.liberty_bit(result, library, cell)
+        return found[cell]
+
+    return run
+
+
+def _agree(result, rise, fall):
+    return (result.rise_delay == pytest.approx(rise, rel=TOLERANCE)
+            and result.fall_delay == pytest.approx(fall, rel=TOLERANCE))
+
+
 @pytest.mark.parametrize("cell", ["um_fa_gla_1", "um_fa_mirror_1"])
-def test_extracted_chain_agrees_with_the_typical_liberty(cell, tmp_path):
+def test_extracted_chain_agrees_with_the_typical_liberty(cell, extracted):
     # The two methods differ by up to 6% on the mirror adder, because the chain's input is the
-    # previous bit's output rather than a ramp. 8% still catches a factor of 2, and it catches
-    # swapped edges on um_fa_gla_1, whose rise and fall differ by 11%.
-    netlist = rules.ROOT / "build" / "extracted" / f"{cell}.spice"
-    library = rules.ROOT / "views" / "lib" / "umpire_adders_tt_1p20V_25C.lib"
-    result = chain.measure_chain(cell, netlist, tmp_path / "run")
-    table = chain.liberty_bit(result, library, cell)
-    assert result.rise_delay == pytest.approx(table.rise, rel=0.08)
-    assert result.fall_delay == pytest.approx(table.fall, rel=0.08)
+    # previous bit's output rather than a ramp. 8% still catches a factor of 2.
+    result, table = extracted(cell)
+    assert _agree(result, table.rise, table.fall)
+    assert not _agree(result, 2 * table.rise, 2 * table.fall)
+
+
+@pytest.mark.parametrize("cell", [
+    "um_fa_gla_1",
+    pytest.param("um_fa_mirror_1", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the mirror adder's rise and fall differ by 1%")),
+])
+def test_extracted_chain_refuses_swapped_edges(cell, extracted):
+    result, table = extracted(cell)
+    assert not _agree(result, table.fall, table.rise)

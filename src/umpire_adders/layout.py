@@ -102,32 +102,24 @@ class Canvas:
     def m2(self, x0, y0, x1, y1):
         return self.rect("Metal2", x0, y0, x1, y1)
 
-    def via1(self, x, y):
-        """A Via1 at (x, y) with its Metal1 landing, endcaps above and below, and a square Metal2
-        landing; returns the Metal1 landing."""
+    def via1(self, x, y, across=False):
+        """A Via1 at (x, y) with its Metal1 landing and a square Metal2 landing; returns the Metal1
+        landing. Its endcaps lie above and below, or left and right when across is set, for a
+        landing on a track between two wires."""
         r = self.r
         size = r("via1_size")
         self.box("Via1", around(x, y, size, size))
         metal2 = size + 2 * r("via1_metal2_endcap")
         self.box("Metal2", around(x, y, metal2, metal2))
-        return self.box("Metal1", around(x, y, size + 2 * r("via1_metal1_enclosure"),
-                                         size + 2 * r("via1_metal1_endcap")))
-
-    def via1_across(self, x, y):
-        """A Via1 whose Metal1 landing takes its endcaps left and right, for a landing on a track
-        between two wires; returns the Metal1 landing."""
-        r = self.r
-        size = r("via1_size")
-        self.box("Via1", around(x, y, size, size))
-        metal2 = size + 2 * r("via1_metal2_endcap")
-        self.box("Metal2", around(x, y, metal2, metal2))
-        return self.box("Metal1", around(x, y, size + 2 * r("via1_metal1_endcap"),
-                                         size + 2 * r("via1_metal1_enclosure")))
+        width, height = size + 2 * r("via1_metal1_enclosure"), size + 2 * r("via1_metal1_endcap")
+        if across:
+            width, height = height, width
+        return self.box("Metal1", around(x, y, width, height))
 
     def riser(self, x, heights):
         """A vertical Metal2 wire at x joining a Via1 at each height, for a net that must cross the
         horizontal Metal1 wires between its NMOS and PMOS diffusion."""
-        landings = [self.via1_across(x, y) for y in heights]
+        landings = [self.via1(x, y, across=True) for y in heights]
         half = self.r("metal2_width") // 2
         self.m2(x - half, min(heights), x - half + self.r("metal2_width"), max(heights))
         return landings
@@ -471,7 +463,8 @@ class Stack:
         count = (high - low + space) // (size + space)
         if count < 1:
             raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
-        if self.single_contact and not slot.full:
+        single = self.single_contact and not slot.full
+        if single:
             count = 1
         xc = self.x[index]
         boxes = []
@@ -484,7 +477,7 @@ class Stack:
         endcap = r("metal1_cont_endcap")
         side = r("metal1_cont_enclosure")
         width = max(size + 2 * side, r("metal1_width"))
-        if count == 1 and self.single_contact and not slot.full:
+        if single:
             # a lone contact takes its endcaps on the sides, so that wires pass close above it
             box = boxes[0]
             head = c.m1(xc - size // 2 - endcap, box.y0, xc + size - size // 2 + endcap, box.y1)

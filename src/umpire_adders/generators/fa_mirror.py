@@ -66,7 +66,6 @@ def draw(schematic, table=None, template=None):
     stack.draw()
     x = stack.x
     level = levels(stack)
-    half = r("metal1_width") // 2
     landing = (r("via1_size") + 2 * r("via1_metal1_endcap")) // 2
 
     def head(column, row):
