@@ -6,7 +6,7 @@ CI must finish within 60 minutes on two cores, and the plan gives it 55. The sta
 Stage times
 -----------
 
-The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69 and e5948f4 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. All three runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run.
+The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69, e5948f4 and 10bc84e beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. All four runs were made on 2026-12-22 and ended with SIGNOFF OPEN and exit status 0. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run. Commit 10bc84e adds um_fa_mirror_1, whose characterisation doubles the adders' share of the build stage, its chain in the tour block, two tests that run the extracted carry chains of both adders in ngspice, and the DRC run of the generators' size cases.
 
 .. list-table::
    :header-rows: 1
@@ -15,27 +15,34 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 8 cores, 57a5c69
      - 2 cores, 57a5c69
      - 2 cores, e5948f4
+     - 2 cores, 10bc84e
      - plan, on 2 cores
    * - install (Python environment from PyPI)
      - 5 s
      - 4 s
      - 12 s
+     - 13 s
      - 3 min
    * - build (draw, extract, characterise, LEF, Verilog, tour block)
      - 134 s
      - 358 s
      - 855 s
+     - 1305 s
      - 30 min
-   * - test (pytest and the sign-off run)
+   * - test (pytest, the size cases' DRC and the sign-off run)
      - 46 s
      - 79 s
      - 295 s
+     - 483 s
      - 20 min
    * - whole run
      - 185 s
      - 441 s
      - 1162 s
+     - 1801 s
      - 55 min
+
+In the test stage of 10bc84e on two cores, pytest took 66 s and the drc check of the five size cases 16 s. The sign-off run took the rest, with the spec check the longest of its checks at 308 s.
 
 In the sign-off run of e5948f4 on two cores the spec check took 220 s, the longest of all checks, and the six faults 41 s. Its build stage took more than twice as long as that of 57a5c69, though the characteriser did not change between the two commits and ran the same 1848 transients. The characteriser printed 511.1 and 601.3 core-seconds for um_fa_gla_1 at tt and ss, and 171.0 and 188.2 for um_maj3_gla_1, about 2.3 times the figures of the table below. The design review measured a loaded two-core run at 404 to 456 core-seconds a corner for the adder, so the cost of a transient on this machine varies by more than a factor of two from run to run.
 
@@ -66,29 +73,46 @@ The plan gives characterisation 50 core-minutes for ten cells at two corners. ``
    * - cell
      - corner
      - transients
-     - core-seconds
+     - core-seconds, 57a5c69
+     - core-seconds, 10bc84e
    * - um_fa_gla_1
      - tt
      - 612
      - 217.3
+     - 500.3
    * - um_fa_gla_1
      - ss
      - 612
      - 237.0
+     - 559.1
+   * - um_fa_mirror_1
+     - tt
+     - 612
+     - not drawn
+     - 461.4
+   * - um_fa_mirror_1
+     - ss
+     - 612
+     - not drawn
+     - 509.1
    * - um_maj3_gla_1
      - tt
      - 312
      - 66.1
+     - 150.9
    * - um_maj3_gla_1
      - ss
      - 312
      - 80.2
+     - 160.3
+
+The run of 10bc84e was slower for every cell, by 2.0 to 2.3 times, like that of e5948f4. Within it, a transient of um_fa_mirror_1 cost 0.75 s at tt and 0.83 s at ss, 8% to 9% less than one of um_fa_gla_1 and 1.6 times one of um_maj3_gla_1. The mirror adder has the same twelve arcs and 612 transients as the GLA adder.
 
 Of the 312 transients of um_maj3_gla_1, 294 are the 49 grid points of six arcs, 6 are the probes at the largest load, and 12 are the probes at the least load, which also give the input charge in every side state. um_fa_gla_1 has twelve arcs (three inputs, four side states each), so its 612 transients are 588 grid points and 24 probes. A transient of the sweep holds both edges of one grid point. The probes at the least load run with a 1 ps step over the whole hold, and cost the most per transient.
 
 ``umpire-adders cost`` times one transient of two um_maj3_gla_1 in a chain (28 extracted transistors) at the grid's slowest point, 2.5074 ns into 300 fF, with 15 ns holds and a 0.1 ns step. It runs five transients in one process and subtracts a run with none. Three runs at commit 1362f97, each on one core, gave 0.122 s, 0.122 s and 0.125 s at tt, and 0.115 s, 0.117 s and 0.118 s at ss.
 
-A transient of um_fa_gla_1 costs 0.36 s at tt and 0.39 s at ss in that run, against 0.21 s and 0.26 s for um_maj3_gla_1, because its sum settles more than a nanosecond after an input edge and every hold is longer. Two GLA full adders at that cost, the majority cell, and seven static cells of twelve arcs or fewer at the majority cell's cost per transient come to about 50 core-minutes at two corners, which is the whole of the plan's row. A static adder that costs more per transient than um_maj3_gla_1 therefore needs a coarser step or shorter holds, and this table must show its figures when it lands.
+A transient of um_fa_gla_1 costs 0.36 s at tt and 0.39 s at ss in that run, against 0.21 s and 0.26 s for um_maj3_gla_1, because its sum settles more than a nanosecond after an input edge and every hold is longer. Two GLA full adders at that cost, the majority cell, and seven static cells of twelve arcs or fewer at the majority cell's cost per transient come to about 50 core-minutes at two corners, which is the whole of the plan's row. um_fa_mirror_1 costs 1.6 times the majority cell per transient, so that estimate no longer holds. At the costs of the run of 10bc84e, the three cells of today take 39 core-minutes at two corners, and the ten cells of the core would take well over the plan's 50 core-minutes unless the transient becomes cheaper.
 
 Levels benches
 --------------
