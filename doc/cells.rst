@@ -93,7 +93,7 @@ um_fa_mirror_1 is the static 28-transistor mirror adder. Its carry gate forms CN
 
 Every channel is 0.13 um long. The widths were found by ``make size-chain``, which steps the widths of the four groups of the table above from a first guess and simulates an eight-bit ripple chain of the schematic at tt for each point. Every bit propagates (A high, B low), CI of the first bit rises and falls with a 100 ps ramp, and each bit is loaded by the CI pin of the next and by its own sum gate. The delay a bit is the time from CO of bit 1 to CO of bit 7, divided by six, and the search takes the slower edge. A point is simulated only when the cell's generator draws it in at most 17 sites. The first guess (``cells/um_fa_mirror_1.start.cdl``) took 113.6 ps rising and 148.5 ps falling. The search tried 193 points, of which the generator refused 78, and the chosen point takes 100.0 ps rising and 100.3 ps falling. Its three nearest rivals lie within 0.4 ps of it, so the optimum is flat. The table of every point is ``cells/um_fa_mirror_1.sizing.csv``, which ``make size-chain`` wrote on the tree of commit 10bc84e. An earlier run with the same generator and first guess, before that commit, gave the same table.
 
-The series A·B devices went to the least Activ width, because the A·B branch only loads CN and the carry never travels through it. The widths of the parallel A and B devices and of the sum gate stop where the generator's range ends, which the section below gives.
+The series A·B devices went to the least Activ width, because the A·B branch only loads CN and the carry never travels through it. The parallel NMOS stopped at 0.60 um, 10 nm inside the generator's range, which the section below gives, and the parallel PMOS at 1.02 um, 10 nm inside it.
 
 Layout
 ------
@@ -112,7 +112,7 @@ Each gate contact is placed by the stack at the shift nearest its gate that keep
      - 0.61
      - the contact on the A track
    * - PMOS whose gate is B
-     - 1.00
+     - 1.03
      - the contact on the B track
    * - PMOS of the sum gate
      - 0.67

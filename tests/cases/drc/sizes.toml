@@ -100,12 +100,12 @@ MNCCI = 0.96
 MPCCI = 1.24
 MNCA2 = 0.61
 MNCB2 = 0.61
-MPCA2 = 1.00
-MPCB2 = 1.00
+MPCA2 = 1.03
+MPCB2 = 1.03
 MNCA1 = 0.61
 MNCB1 = 0.61
-MPCA1 = 1.00
-MPCB1 = 1.00
+MPCA1 = 1.03
+MPCB1 = 1.03
 MNSA1 = 0.61
 MNSB1 = 0.61
 MNSCI1 = 0.61
