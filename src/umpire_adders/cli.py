@@ -14,8 +14,8 @@ class ToolError(Exception):
     pass
 
 
-ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError, liberty.LibertyError,
-          ToolError, *characterise.ERRORS)
+ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError,
+          liberty.LibertyError, ToolError, *characterise.ERRORS)
 TYPICAL = "tt"
 
 
