@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain drc-cases test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain size drc-cases test test-rules pytest signoff clean
 
 all: views extract characterise tour
 
@@ -70,6 +70,12 @@ fa-area:
 # leaves the schematic as it is.
 size-chain: install
 	$(TOOL) size-chain um_fa_mirror_1 --start cells/um_fa_mirror_1.start.cdl
+
+# The sizing loop of the adder's ganged stage and decoders on extracted netlists, from the first guess in
+# cells/um_fa_gla_1.start.cdl. It writes runs/gla_sizing.csv and leaves the schematic as it is; SIZE_FLAGS=--write
+# also writes the chosen sizes into cells/um_fa_gla_1.cdl and the INV_f fault patches again.
+size: install
+	$(TOOL) size um_fa_gla_1 $(SIZE_FLAGS)
 
 # The generators drawn at the sizes of tests/cases/drc/sizes.toml, checked by the kit's DRC alone.
 drc-cases: install

@@ -2,30 +2,27 @@
 * INV_a, INV_b and INV_c gang on Q and INV_x holds Q near its switching point. The ratioed
 * decoders INV_d, INV_e and INV_f give D, E and F. EN (E') is formed from E, CO is restored
 * from EN, the sum gate forms SN = (F + D.EN)' and the output inverter gives S.
-* The sizes come from a search on schematic netlists at tt and ss. The ganged stage and each
-* decoder were first tabulated on their own, and about 330 whole-cell points were then
-* simulated. Among the points that kept every output on its truth-table value within 10% of
-* its rail and drew at most 50 uA in every input state, this one has a least margin of 49.2 mV
-* and a CI to CO delay of 339 ps at tt. It was preferred to two points up to 12 ps faster,
-* because its least margin over 30 mismatch samples at tt, drawn with the search's own seeds,
-* was 40.7 mV against 37.0 mV and 24.1 mV. The margins after extraction are the gla_levels
-* bench's to measure.
+* The ganged stage and the decoders are sized by `make size` (trial 2 of runs/gla_sizing.csv), on
+* extracted netlists at tt and ss from -40 C to 125 C, at tt with the supply 5% low and high, and
+* in 30 mismatch samples at tt at 25 C, -40 C and 125 C. The other devices keep the sizes of the
+* first search on schematic netlists. The sizes are written back by `make size SIZE_FLAGS=--write`,
+* which leaves every other line as it is.
 .SUBCKT um_fa_gla_1 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
-MNA Q A VSS VSS sg13_lv_nmos w=0.15u l=0.92u
-MPA Q A VDD VDD sg13_lv_pmos w=0.16u l=0.27u
-MNB Q B VSS VSS sg13_lv_nmos w=0.15u l=0.92u
-MPB Q B VDD VDD sg13_lv_pmos w=0.16u l=0.27u
-MNC Q CI VSS VSS sg13_lv_nmos w=0.15u l=0.92u
-MPC Q CI VDD VDD sg13_lv_pmos w=0.16u l=0.27u
-MNX Q Q VSS VSS sg13_lv_nmos w=0.44u l=0.22u
-MPX Q Q VDD VDD sg13_lv_pmos w=0.61u l=0.13u
-MND D Q VSS VSS sg13_lv_nmos w=0.15u l=1.50u
-MPD D Q VDD VDD sg13_lv_pmos w=1.24u l=0.13u
-MNE E Q VSS VSS sg13_lv_nmos w=0.96u l=0.13u
-MPE E Q VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-MNF F Q VSS VSS sg13_lv_nmos w=0.80u l=0.20u
-MPF F Q VDD VDD sg13_lv_pmos w=0.20u l=0.70u
+MNA Q A VSS VSS sg13_lv_nmos w=0.15u l=2.00u
+MPA Q A VDD VDD sg13_lv_pmos w=0.16u l=0.36u
+MNB Q B VSS VSS sg13_lv_nmos w=0.15u l=2.00u
+MPB Q B VDD VDD sg13_lv_pmos w=0.16u l=0.36u
+MNC Q CI VSS VSS sg13_lv_nmos w=0.15u l=2.00u
+MPC Q CI VDD VDD sg13_lv_pmos w=0.16u l=0.36u
+MNX Q Q VSS VSS sg13_lv_nmos w=1.36u l=1.20u
+MPX Q Q VDD VDD sg13_lv_pmos w=1.13u l=0.62u
+MND D Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+MPD D Q VDD VDD sg13_lv_pmos w=1.78u l=0.25u
+MNE E Q VSS VSS sg13_lv_nmos w=0.99u l=0.26u
+MPE E Q VDD VDD sg13_lv_pmos w=1.21u l=0.19u
+MNF F Q VSS VSS sg13_lv_nmos w=2.13u l=0.84u
+MPF F Q VDD VDD sg13_lv_pmos w=0.18u l=0.13u
 MNEN EN E VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 MPEN EN E VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 MNCO CO EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u

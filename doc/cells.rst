@@ -16,8 +16,8 @@ The library holds full adders and a majority gate for the CoreSite rows of sg13g
      - S = A ^ B ^ CI, CO = maj(A, B, CI), from a quaternary ganged node
      - 26
      - um_fa_gla
-     - 31
-     - 56.2464
+     - 50
+     - 90.72
    * - um_fa_mirror_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI), static mirror adder
      - 28
@@ -46,7 +46,7 @@ A full adder of the library is compared with the bit that Yosys builds from sg13
      - area against the sg13g2_stdcell bit
    * - um_fa_gla_1
      - one library cell
-     - 1.069
+     - 1.724
    * - um_fa_mirror_1
      - one library cell
      - 0.586
@@ -54,7 +54,7 @@ A full adder of the library is compared with the bit that Yosys builds from sg13
      - one sg13g2_a21oi_1, two sg13g2_nor2_1 and two sg13g2_xnor2_1, together 29 sites and 52.6176 um²
      - 1
 
-Running ``extract_fa`` before ``abc``, as the platform does when it maps adders to a library, gives the same five cells. um_fa_gla_1 is therefore two sites wider than the bit that the flow builds without it, and um_fa_mirror_1 twelve sites narrower.
+Running ``extract_fa`` before ``abc``, as the platform does when it maps adders to a library, gives the same five cells. um_fa_gla_1, at the sizes of its sizing loop (doc "Sizing of the GLA adder"), is therefore 21 sites wider than the bit that the flow builds without it, and um_fa_mirror_1 twelve sites narrower. At its first sizes, which decoded only at 25 C and at ss 125 C, um_fa_gla_1 was 31 sites wide (1.069 of the bit).
 
 The sg13g2_stdcell figures come from ``make fa-area`` on the tree of commit 10bc84e, which ran Yosys 0.69 against revision 0.1.4 of the kit's typical sg13g2_stdcell Liberty (1.20 V, 25 C). An earlier run of the same script with its Liberty path pointed at revision 0.1.3, which the platform carries, gave the same cells with and without ``extract_fa``.
 
@@ -144,4 +144,48 @@ The same chain, run on the extracted netlist at tt, is compared with the typical
      - 111.8
      - 113.2
 
-The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` refuses a table with its rise and fall exchanged for um_fa_gla_1, whose edges differ by 11%, but not for um_fa_mirror_1, whose edges differ by 1%. That case is a listed miss in the pending list of sign-off. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
+The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` would refuse a table with its rise and fall exchanged, but the rising and falling carry of each adder differ by only 1% (678 ps and 671 ps a bit for um_fa_gla_1 in its typical Liberty at the sizes of the sizing loop), so it passes the exchanged table for both. Both cases are listed misses in the pending list of sign-off, and no cell now guards the edges of this check. The GLA chain runs 8 ns in each direction, against 4 ns for the mirror adder, because a GLA bit takes about 0.7 ns. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
+
+GLA adder layout
+----------------
+
+The generator places um_fa_gla_1 in five islands of diffusion: the ganged stage with INV_x and INV_d, the decoders INV_f and INV_e, the EN and CO inverters, the sum gate, and the output inverter. Q is one Metal1 wire over the ganged stage, and Q's poly runs on the middle track from INV_x to INV_e. D and F reach the sum gate on Metal2.
+
+.. list-table:: Range of the GLA adder's generator
+   :header-rows: 1
+
+   * - devices
+     - width (um)
+     - length (um)
+   * - MNA to MPF (the ganged stage, INV_x and the decoders)
+     - 0.15 to 2.4
+     - 0.13 to 20
+   * - MNEN to MPS (the EN and CO inverters, the sum gate and the output inverter)
+     - 0.15 to the row, 0.96 for NMOS and 1.24 for PMOS
+     - 0.13 to 0.5
+
+A width must lie on the 5 nm grid and a length on a multiple of 10 nm, since each gate is centred on its column. The generator refuses any other size and names the line of the schematic. Lengths reach 20 um because the inv_f_oversized_logic fault draws MPF 16.8 um long.
+
+A device wider than its row is drawn as the fewest fingers that fit the row, with widths as equal as the grid allows that sum to the device's width exactly. The fingers share diffusion and alternate the columns on either side of the gate, so the stack holds copies of those columns. An odd count of fingers ends on the right column itself, and an even count on a copy of the left one. That copy ends the island where the right column has no other gate. Where the left column has no other gate, the fingers start on a copy of the right column instead, and otherwise a break parts the last copy from the right column. A row whose device fits takes one finger, the one that touches the fewest copies of a signal column. The fingers' gates are joined by poly on the middle track, and each copy of a signal column is joined to its column in Metal1. The schematic keeps one device of the whole width, because the LVS of sign-off merges parallel devices.
+
+At the committed sizes the cell is drawn as before. The generator checks three parts of that wiring against the drawn stack, and draws a part whose committed form no longer keeps its spaces in a spread form, with columns moved apart where it needs room.
+
+.. list-table:: Committed and spread wiring of um_fa_gla_1
+   :header-rows: 1
+
+   * - part
+     - committed form
+     - spread form
+   * - inputs and Q
+     - A on the middle track left of INV_a, B on the track below it right of INV_b and CI on the track above it left of INV_c, each on a poly stub from its gate, and Q on the middle track
+     - each pin over the first finger of its gate on the middle track, with that finger moved onto a vertical track, and Q on a wire above the pins
+   * - E to INV_en
+     - a contact on the track above the middle one, between INV_e and the EN column
+     - the same contact on the middle track, with INV_en moved right until it fits
+   * - sum gate
+     - SN, F and SP1 stacked between the rows, the contacts of MNSD and MNSF on the SN and F levels, and Metal2 jumpers that land beside them
+     - the contacts of MNSD and MNSF on pads between SN and SP1, which D and F reach on Metal2 from above and from below, with the VDD contacts of MPSD and MPSE kept clear of SP1
+
+Three repairs apply to every form. Beside a column that is bare in a row, the wider device keeps the 0.23 um of diffusion past its gate that Act.c asks for. A gap narrower than M1.b between two pads on one wire is filled. The poly of a row that ends short of a bridge or a contact pad of its own gate by less than Gat.b is carried to it.
+
+``tests/cases/drc/sizes.toml`` lists twelve cases of um_fa_gla_1. Four are mutants of the committed schematic that drew DRC errors before these repairs (MPSD 0.28 um wide, MNSF 0.26 um long, MNSD and MNSE 0.18 um wide). The others are the corners of the range, two sets of folded widths, a point of the schematic search and the longest gates. All twelve pass the kit's DRC in ``make drc-cases``. They also passed LVS in one run of ``signoff run signoff/cases.toml --only lvs``, which CI does not repeat.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, and the change to the plan that each of them brought. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
+The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, findings R22 to R24 on the first drawn cells, and R25 to R29 on those changes, with the change to the plan that each of them brought. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
 
 Findings
 --------
@@ -49,7 +49,7 @@ Findings
      - The sizing loop had no stated bounds, so it would size for margin alone.
      - minor
      - A point is feasible when it meets the binding rows at both corners, and the loop then picks the shortest CI to CO delay.
-     - The sizing loop, not written yet.
+     - ``umpire-adders size um_fa_gla_1`` (``src/umpire_adders/sizing.py``) reads its points and limits from the binding rows of the specification, and ``test_bounds_refuse_a_specification_with_a_bound_missing`` in ``tests/test_sizing.py`` fails a specification with any bound missing. ``test_every_nominal_bound_at_every_point``, ``test_current_cap_holds_at_the_corners_only`` and ``test_rail_band_decides_an_output_error`` reject a trial just past each bound and keep one just inside, and ``test_the_faster_of_two_feasible_trials_in_either_order`` holds the choice. The doc "Sizing of the GLA adder" gives the run.
    * - R8
      - A locked pending list could not take a study miss under a new key.
      - major
@@ -104,7 +104,7 @@ Findings
      - The sizing loop could choose a point that fails the mismatch rows.
      - major
      - A feasible point also decodes every output right in 30 samples at tt, with a least sample margin of at least 10 mV.
-     - The sizing loop, not written yet.
+     - The loop samples every trial that meets the nominal bounds 30 times at tt at 25 C, -40 C and 125 C with its seeds 1001 to 1030. ``test_a_sample_just_past_its_bounds_is_refused`` rejects a trial with one sample at 9.9 mV or one wrong output. In ``runs/gla_sizing.csv`` trial 8 met every nominal bound and was rejected on a sample margin just under 10 mV at tt 125 C.
    * - R19
      - Mapping every half adder to um_ha_1 would break each study run's master check.
      - major
@@ -114,12 +114,52 @@ Findings
      - The sizing loop's write-back to the CDL would stop the INV_f fault patches from applying.
      - minor
      - A committed script writes both INV_f patches from the current CDL.
-     - ``tests/faults/inv_f_patch.py`` writes the patch of inv_f_oversized_logic from the current CDL, and ``tests/test_faults.py`` checks that every patch under ``tests/faults`` applies to the tree and that the committed INV_f patch equals the script's output. The patch of inv_f_oversized_margin comes from the same script with 2.5 times, and the same test holds it.
+     - ``make size SIZE_FLAGS=--write`` writes the chosen sizes into ``cells/um_fa_gla_1.cdl`` and runs ``tests/faults/inv_f_patch.py`` for both INV_f patches (24 and 2.5 times MPF's length). ``tests/test_faults.py`` checks that every patch under ``tests/faults`` applies to the tree and that both INV_f patches equal the script's output. At the sizes of the loop both faults are still caught by sign-off (logic and spec:gla_margin).
    * - R21
      - 5.8 uA/um is all of Metal1's average-current allowance, with nothing left for switching current.
      - minor
      - The row stays, and sizing aims at 4.1 uA/um.
-     - The sizing loop, not written yet. um_maj3_gla_1 was sized below 4.1 uA/um on its schematic (see below).
+     - The loop takes trials at or below 4.1 uA/um at tt 125 C before faster ones above it (``test_the_aim_comes_before_the_delay``), and its table gives every trial's current per um there. The chosen um_fa_gla_1 draws at most 2.434 uA/um at tt 125 C, and the doc "Sizing of the GLA adder" states the switching that the rest of the rail covers. um_maj3_gla_1 was sized below 4.1 uA/um on its schematic (see below).
+   * - R22
+     - um_fa_gla_1, sized at tt 25 C and ss 125 C alone, decodes wrong at -40 C and 125 C and at ss 25 C.
+     - blocker
+     - Margin, output-error and current-per-width rows at -40 C and 125 C, and margin rows with the typical supply 5% low and high, for every GLA cell.
+     - The rows gla\_ and maj3_gla\_ \*_temperature and \*_supply, judged by sign-off on the extracted cells. The sizing loop found three feasible trials of nine and the chosen one meets every gla\_ row of um_fa_gla_1 at -40 C, 125 C and both supplies. The gla2\_ rows wait for um_fa_gla_2.
+   * - R23
+     - The adder's generator drew DRC errors at four legal sizes, so the loop would have failed on geometry.
+     - major
+     - The generator draws a clean cell at every size in the loop's range, and a trial that fails DRC stops the loop at its end.
+     - The four mutant sizes and eight sizes over the range are cases in ``tests/cases/drc/sizes.toml``, checked by ``make drc-cases`` in CI, and each trial of the loop is checked by the kit's DRC (all nine passed). ``doc/cells.rst`` gives the generator's range and how it folds wide devices.
+   * - R24
+     - Characterisation of ten cells overruns its budget.
+     - major
+     - The cost of a transient falls by at least a third, with every table held against a fine-step reference.
+     - Not built yet; the cheaper transient is the next part of the work.
+   * - R25
+     - Mismatch was judged only at 25 C, where the margin is widest.
+     - major
+     - Mismatch rows at -40 C and 125 C at tt, and the loop's samples at all three temperatures.
+     - The rows gla_margin_mismatch_temperature and gla_output_errors_mismatch_temperature, judged by sign-off with 30 samples, and the loop's three sample points (``test_bounds_follow_the_binding_rows``). The chosen trial kept 17.2, 14.9 and 13.8 mV over the loop's samples at 25 C, -40 C and 125 C.
+   * - R26
+     - A third off the transient does not close the CI budget.
+     - major
+     - The transient's cost falls by half, measured as a ratio in one run.
+     - Not built yet, with R24.
+   * - R27
+     - DRC size cases could not join the main configuration without LVS, Liberty and a place in the tour block.
+     - major
+     - A second configuration lists only the cases and CI runs it with ``--only drc``.
+     - ``signoff/cases.toml`` with ``make drc-cases``, whose cost is in ``doc/budget.rst``.
+   * - R28
+     - One DRC failure stopped a fixed-seed search with nothing written.
+     - minor
+     - The trial is recorded as a DRC failure and becomes a case, the search finishes, and the loop exits non-zero.
+     - ``test_a_drc_failure_is_listed_and_the_loop_exits_non_zero`` and ``test_a_drc_failure_is_never_counted_infeasible`` in ``tests/test_sizing.py``. No trial of the committed run failed DRC.
+   * - R29
+     - The 60 uA cap and the 4.1 uA/um aim held only at 25 C, though current rises by about 12% at 125 C.
+     - minor
+     - The cap stays at the corners' own temperatures, the per-width row holds at every point, and the aim applies at tt 125 C.
+     - ``test_current_cap_holds_at_the_corners_only`` and ``test_the_aim_comes_before_the_delay`` in ``tests/test_sizing.py``, and the columns idd_max_ua, idd_per_width_max and idd_per_width_aim of ``runs/gla_sizing.csv``.
 
 Cases of the second review
 --------------------------

@@ -30,8 +30,25 @@ def test_case_schematic_renames_the_cell_and_sets_its_widths(tmp_path):
     assert all(schematic.device(name) == committed.device(name) for name in others)
 
 
+def test_case_sets_lengths_beside_widths(tmp_path):
+    text = CASE + "[case.lengths]\nMNCCI = 0.2\nMPCO = 0.5\n"
+    (case,) = cases.load(_write(tmp_path, text))
+    schematic = cdl.parse(cases.schematic_text(case))["um_fa_mirror_1_wide"]
+    committed = cdl.load(rules.ROOT / "cells" / "um_fa_mirror_1.cdl")
+    assert (schematic.device("MNCCI").w_nm, schematic.device("MNCCI").l_nm) == (900, 200)
+    assert schematic.device("MPCO").l_nm == 500
+    assert schematic.device("MPCO").w_nm == committed.device("MPCO").w_nm
+
+
+def test_case_of_lengths_alone_is_read(tmp_path):
+    (case,) = cases.load(_write(tmp_path, CASE.replace("[case.widths]", "[case.lengths]")))
+    assert case.widths == {} and case.lengths == {"MNCCI": 0.9}
+
+
 @pytest.mark.parametrize("text, message", [
     (CASE.replace('reason = "a test"\n', ""), "no reason"),
+    (CASE.replace("[case.widths]\nMNCCI = 0.9\n", ""), "no widths or lengths"),
+    (CASE + '[case.lengths]\nMNCCI = "long"\n', "the length of MNCCI is not a number"),
     (CASE.replace("um_fa_mirror_1_wide", "wide_adder"), "does not begin with its cell's name"),
     (CASE.replace("MNCCI = 0.9", 'MNCCI = "wide"'), "the width of MNCCI is not a number"),
     (CASE + CASE, "um_fa_mirror_1_wide named twice"),
@@ -48,8 +65,9 @@ def test_missing_case_file_fails(tmp_path):
         cases.load(tmp_path / "none.toml")
 
 
-def test_case_of_a_device_the_cell_lacks_fails(tmp_path):
-    (case,) = cases.load(_write(tmp_path, CASE.replace("MNCCI", "MNCX")))
+@pytest.mark.parametrize("table", ["widths", "lengths"])
+def test_case_of_a_device_the_cell_lacks_fails(tmp_path, table):
+    (case,) = cases.load(_write(tmp_path, CASE.replace("MNCCI", "MNCX").replace("widths", table)))
     with pytest.raises(cdl.CdlError, match="has no device MNCX"):
         cases.schematic_text(case)
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from umpire_adders import cdl, cells, generators, layout
+from umpire_adders import cdl, cells, generators, layout, rules
+from umpire_adders.generators import fa_gla
 from umpire_adders.layout import BREAK, D, G, Canvas, LayoutError, Stack
 
 CASES = Path(__file__).parent / "cases"
@@ -84,6 +85,67 @@ def test_device_at_activ_width_is_drawn():
     heights = {round(p.bounding_box()[1][1] - p.bounding_box()[0][1], 3)
                for p in stack.c.cell.polygons if (p.layer, p.datatype) == activ}
     assert 0.15 in heights
+
+
+def _wide(width):
+    return cdl.parse(f".SUBCKT wide A Y VDD VSS\nMN Y A VSS VSS sg13_lv_nmos w={width}u l=0.13u\n"
+                     "MP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ENDS\n")["wide"]
+
+
+def test_device_just_wider_than_its_row_is_drawn_as_two_fingers():
+    canvas = Canvas("wide")
+    _, _, middle, *_ = canvas.t.tracks()
+    stack = Stack(canvas, _wide(0.97), [D("VSS", "VDD"), G("MN", "MP", name="inv"), D("Y", "Y")], fold=middle)
+    widths = [stack.devices(index)["n"].w_nm for index in stack.fingers("inv") if stack.devices(index)["n"]]
+    assert len(widths) == 2 and sum(widths) == 970
+    assert all(width % canvas.grid == 0 and width <= canvas.t.nmos_top - canvas.t.nmos_bottom for width in widths)
+    canvas.frame(stack.right())
+    stack.draw()
+
+
+def test_device_wider_than_its_row_is_refused_without_folding():
+    with pytest.raises(LayoutError, match="MN is 970 nm wide; the row holds 960 nm"):
+        Stack(Canvas("wide"), _wide(0.97), [D("VSS", "VDD"), G("MN", "MP"), D("Y", "Y")])
+
+
+FIRST_GUESS = rules.ROOT / "cells" / "um_fa_gla_1.start.cdl"
+
+
+def _adder_with(tmp_path, device, old, new):
+    """The adder at the first guess of the sizing loop, which stays fixed, with one size changed."""
+    text = FIRST_GUESS.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(device + " "))
+    assert old in line
+    path = tmp_path / "um_fa_gla_1.cdl"
+    path.write_text(text.replace(line, line.replace(old, new)))
+    return path, text.splitlines().index(line) + 1
+
+
+@pytest.mark.parametrize("device, old, new, message", [
+    ("MNA", "w=0.15u", "w=2.41u", "MNA is 2410 nm wide, outside the generator's range of 150 to 2400 nm"),
+    ("MPF", "l=0.70u", "l=20.01u", "MPF is 20010 nm long, outside the generator's range of 130 to 20000 nm"),
+    ("MNCO", "w=0.74u", "w=0.97u", "MNCO is 970 nm wide, outside the generator's range of 150 to 960 nm"),
+    ("MPS", "l=0.13u", "l=0.51u", "MPS is 510 nm long, outside the generator's range of 130 to 500 nm"),
+    ("MND", "l=1.50u", "l=1.505u", "MND is 1505 nm long, not a multiple of 10 nm"),
+    ("MNA", "w=0.15u", "w=1.003u", "MNA is 1003 nm wide, off the 5 nm grid"),
+])
+def test_adder_refuses_a_size_outside_its_range(tmp_path, device, old, new, message):
+    path, line = _adder_with(tmp_path, device, old, new)
+    where = f"{path}, line {line}: um_fa_gla_1: {message}"
+    with pytest.raises(LayoutError, match="^" + re.escape(where) + "$"):
+        generators.get("um_fa_gla_1")(cdl.load(path))
+
+
+def test_adder_folds_a_device_wider_than_its_row(tmp_path):
+    path, _ = _adder_with(tmp_path, "MNE", "w=0.96u", "w=0.97u")
+    canvas = generators.get("um_fa_gla_1")(cdl.load(path))
+    assert set(canvas.pins) == set(cells.get("um_fa_gla_1").ports)
+
+
+def test_adder_at_its_first_sizes_keeps_its_first_wiring():
+    schematic = cdl.load(FIRST_GUESS, "um_fa_gla_1")
+    _, stack = fa_gla.place(schematic, None, None, set())
+    assert fa_gla.crowded(stack, set()) == set()
 
 
 def test_generator_names_the_line_of_a_device_it_has_no_place_for():

@@ -1,7 +1,7 @@
 import dataclasses
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl, cells, generators, lef
@@ -23,6 +23,7 @@ class Case:
     cell: str
     reason: str
     widths: dict
+    lengths: dict = field(default_factory=dict)
 
 
 def load(path=SIZES):
@@ -36,18 +37,22 @@ def load(path=SIZES):
     found = []
     for number, entry in enumerate(data.get("case", []), 1):
         where = f"{path}, case {number}"
-        missing = {"name", "cell", "reason", "widths"} - set(entry)
+        missing = {"name", "cell", "reason"} - set(entry)
         if missing:
             raise CaseError(f"{where}: no {', '.join(sorted(missing))}")
+        if "widths" not in entry and "lengths" not in entry:
+            raise CaseError(f"{where}: no widths or lengths")
         if not entry["name"].startswith(entry["cell"] + "_"):
             raise CaseError(f"{where}: {entry['name']} does not begin with its cell's name")
         cells.get(entry["cell"])
-        widths = {}
-        for device, width in entry["widths"].items():
-            if not isinstance(width, (int, float)) or isinstance(width, bool):
-                raise CaseError(f"{where}: the width of {device} is not a number")
-            widths[device] = width
-        found.append(Case(entry["name"], entry["cell"], entry["reason"], widths))
+        sizes = {}
+        for kind in ("width", "length"):
+            sizes[kind] = {}
+            for device, size in entry.get(kind + "s", {}).items():
+                if not isinstance(size, (int, float)) or isinstance(size, bool):
+                    raise CaseError(f"{where}: the {kind} of {device} is not a number")
+                sizes[kind][device] = size
+        found.append(Case(entry["name"], entry["cell"], entry["reason"], sizes["width"], sizes["length"]))
     if not found:
         raise CaseError(f"{path} holds no case")
     names = [case.name for case in found]
@@ -58,15 +63,16 @@ def load(path=SIZES):
 
 
 def schematic_text(case):
-    """The cell's committed CDL under the case's name, with the case's widths."""
+    """The cell's committed CDL under the case's name, with the case's widths and lengths."""
     source = cells.get(case.cell).schematic
     text = source.read_text()
     committed = cdl.load(source, case.cell)
-    for device, width in case.widths.items():
-        committed.device(device)
-        text, count = re.subn(rf"^({re.escape(device)}\s.*?\bw=)\S+", rf"\g<1>{width:g}u", text, flags=re.M)
-        if count != 1:
-            raise CaseError(f"{source}: cannot set the width of {device}")
+    for kind, key, sizes in (("width", "w", case.widths), ("length", "l", case.lengths)):
+        for device, size in sizes.items():
+            committed.device(device)
+            text, count = re.subn(rf"^({re.escape(device)}\s.*?\b{key}=)\S+", rf"\g<1>{size:g}u", text, flags=re.M)
+            if count != 1:
+                raise CaseError(f"{source}: cannot set the {kind} of {device}")
     text, count = re.subn(rf"^(\.SUBCKT\s+){re.escape(case.cell)}\b", rf"\g<1>{case.name}", text,
                           flags=re.M | re.I)
     if count != 1:

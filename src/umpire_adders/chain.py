@@ -27,6 +27,8 @@ SLEW_BIT = 4
 LEAD = 0.1
 RAMP = 0.1
 HOLD = 4.0
+# a GLA bit takes about 0.7 ns, so its chain needs longer to settle
+HOLDS = {"um_fa_gla_1": 8.0}
 STEP = 0.005
 WAVES = "chain.txt"
 
@@ -92,14 +94,14 @@ class Chain:
         return max(self.rise_delay, self.fall_delay)
 
 
-def stop_time():
-    return LEAD + 2 * (RAMP + HOLD)
+def stop_time(hold=HOLD):
+    return LEAD + 2 * (RAMP + hold)
 
 
-def chain_deck(cell, corner, netlist, ports):
+def chain_deck(cell, corner, netlist, ports, hold=HOLD):
     if sorted(ports) != sorted(PORTS):
         raise ChainError(f"subckt {cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    fall = LEAD + RAMP + HOLD
+    fall = LEAD + RAMP + hold
     lines = [f"* {cell}: carry chain of {BITS} bits at {corner.name}"]
     lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
     lines += [f".include {netlist}", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0", "Va a 0 {vdd}", "Vb b 0 0",
@@ -112,12 +114,12 @@ def chain_deck(cell, corner, netlist, ports):
         lines.append(f"x{bit} {' '.join(nets[port] for port in ports)} {cell}")
 
     vectors = " ".join(f"v(c{bit})" for bit in range(BITS + 1))
-    lines += [".control", f"tran {STEP:.6g}n {stop_time():.6g}n 0 {STEP:.6g}n", f"wrdata {WAVES} {vectors}",
+    lines += [".control", f"tran {STEP:.6g}n {stop_time(hold):.6g}n 0 {STEP:.6g}n", f"wrdata {WAVES} {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_chain(path, vdd, seconds=0.0):
+def read_chain(path, vdd, seconds=0.0, hold=HOLD):
     """The chain's figures from the waves ngspice wrote, CI of bit 0 first and then CO of every bit."""
     path = Path(path)
     names = ["CI of bit 0"] + [f"CO of bit {bit}" for bit in range(BITS)]
@@ -126,11 +128,11 @@ def read_chain(path, vdd, seconds=0.0):
         waves = [Wave.of(name, column) for name, column in zip(names, columns)]
     except (SpiceError, MeasureError) as error:
         raise ChainError(str(error)) from None
-    stop = stop_time() * 1e-9
+    stop = stop_time(hold) * 1e-9
     if abs(waves[0].times[-1] - stop) > 1e-6 * stop:
-        raise ChainError(f"{path}: the run stops at {waves[0].times[-1]:.4g} s, not at {stop_time():g} ns")
+        raise ChainError(f"{path}: the run stops at {waves[0].times[-1]:.4g} s, not at {stop_time(hold):g} ns")
 
-    middle = (LEAD + RAMP + HOLD) * 1e-9
+    middle = (LEAD + RAMP + hold) * 1e-9
     found = {}
     for rising, start, end in ((True, 0.0, middle), (False, middle, stop)):
         sense = "rise" if rising else "fall"
@@ -181,8 +183,9 @@ def measure_chain(cell, netlist, folder, corner=None):
         ports = spice.subckt_ports(text, cell)
     except SpiceError as error:
         raise ChainError(f"{netlist}: {error}") from None
-    run = spice.run(chain_deck(cell, corner, netlist.resolve(), ports), folder)
-    return read_chain(folder / WAVES, corner.vdd, run.seconds)
+    hold = HOLDS.get(cell, HOLD)
+    run = spice.run(chain_deck(cell, corner, netlist.resolve(), ports, hold), folder)
+    return read_chain(folder / WAVES, corner.vdd, run.seconds, hold)
 
 
 @dataclass(frozen=True)

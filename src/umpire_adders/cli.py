@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, template, verilog
+from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, sizing, template, verilog
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -15,7 +15,7 @@ class ToolError(Exception):
 
 
 ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError,
-          liberty.LibertyError, ToolError, *characterise.ERRORS)
+          liberty.LibertyError, sizing.SizingError, ToolError, *characterise.ERRORS)
 TYPICAL = "tt"
 
 
@@ -143,6 +143,34 @@ def size_chain(args):
           f" each on one core")
 
 
+def size(args):
+    out = Path(args.out)
+    command = f"umpire-adders size {args.cell} (make size)"
+    trials, limits = sizing.size(args.cell, workers=args.jobs, log=print)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing.csv_text(trials, limits, command))
+    for line in sizing.summary(trials, limits):
+        print(line)
+    print(f"wrote {out}: {len(trials)} trials")
+    failed = [trial for trial in trials if trial.status == "drc"]
+    if failed:
+        added = sizing.add_cases(failed)
+        print(f"{len(failed)} trials failed DRC: {', '.join(str(t.index) for t in failed)}; "
+              f"{len(added)} new size cases in {cases.SIZES}")
+        return 1
+    if args.write:
+        chosen = sizing.choose(trials, limits) or sizing.nearest(trials, limits)
+        if chosen is None:
+            raise ToolError("no trial was measured, so nothing is written")
+        sizing.write_back(cells.get(args.cell).schematic, chosen.design)
+        faults = rules.ROOT / "tests" / "faults"
+        for name, multiple in sizing.INV_F_PATCHES.items():
+            if _run([sys.executable, str(faults / "inv_f_patch.py"), str(faults / name), "--multiple", str(multiple)]):
+                raise ToolError(f"the fault patch {name} could not be written again")
+        print(f"wrote the sizes of trial {chosen.index} into {cells.get(args.cell).schematic} and the INV_f patches")
+    return 0
+
+
 def draw_cases(args):
     table = rules.RuleTable.load()
     row = template.build(table)
@@ -232,6 +260,13 @@ def main(argv=None):
     command.add_argument("--lib", help="with --netlist, the Liberty whose CI to CO arc to set beside it")
     command.add_argument("--start", help="the schematic whose widths the search starts from (default: cells/CELL.cdl)")
     command.set_defaults(run=size_chain)
+    command = commands.add_parser("size", help="size the ganged stage and decoders of a GLA cell on its extracted netlist")
+    command.add_argument("cell")
+    command.add_argument("--out", default="runs/gla_sizing.csv")
+    command.add_argument("--jobs", type=int, default=None, help="runs at once (default: the cores)")
+    command.add_argument("--write", action="store_true",
+                         help="write the chosen sizes, or the nearest trial's, into the committed schematic")
+    command.set_defaults(run=size)
     command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
     command.set_defaults(run=tour)
     command = commands.add_parser("rules", help="hold the rule table and row template to the kit")

@@ -1,3 +1,4 @@
+import dataclasses
 import datetime
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,6 +39,15 @@ class Box:
 
 def around(x, y, width, height):
     return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
+
+
+def clear(a, b, space):
+    """Whether two boxes keep at least space apart along one axis."""
+    return a.x1 + space <= b.x0 or b.x1 + space <= a.x0 or a.y1 + space <= b.y0 or b.y1 + space <= a.y0
+
+
+def touch(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
 
 
 class Canvas:
@@ -89,10 +99,14 @@ class Canvas:
         return self.rect("Metal1", x0, y0, x1, y1)
 
     def hwire(self, y, x0, x1, width=None):
+        return self.box("Metal1", self.wire_box(y, x0, x1, width))
+
+    def wire_box(self, y, x0, x1, width=None):
+        """The Metal1 of hwire, before it is drawn."""
         width = width or self.r("metal1_width")
         half = width // 2
-        return self.m1(min(x0, x1) - self.r("metal1_width") // 2, y - half,
-                       max(x0, x1) + self.r("metal1_width") // 2, y - half + width)
+        return Box(min(x0, x1) - self.r("metal1_width") // 2, y - half,
+                   max(x0, x1) + self.r("metal1_width") // 2, y - half + width)
 
     def vwire(self, x, y0, y1, width=None):
         width = width or self.r("metal1_width")
@@ -147,12 +161,13 @@ class Canvas:
         height = height or landing
         return self.pin(net, around(x, y, width, height))
 
-    def pad_width_for_area(self):
-        """Width of a lone pin pad, one landing high, that meets the Metal1 area rule."""
+    def pad_width_for_area(self, height=None):
+        """Width of a lone pin pad, one landing high unless height is given, that meets the Metal1 area rule."""
         landing = self.r("via1_size") + 2 * self.r("via1_metal1_endcap")
+        height = height or landing
         area = self.table.area_nm2("metal1_area")
         step = 2 * self.grid
-        return max(landing, -(-area // (landing * step)) * step)
+        return max(landing, -(-area // (height * step)) * step)
 
     def frame(self, content_width):
         """Rails, taps, wells, implants and the boundary, for a cell at least content_width wide."""
@@ -213,6 +228,13 @@ class G:
 
 
 @dataclass(frozen=True)
+class Finger(G):
+    """One finger of a gate column folded over several, with the width (n, p) that it takes of each device."""
+
+    widths: tuple = (None, None)
+
+
+@dataclass(frozen=True)
 class Break:
     """A gap of the Activ space between two islands of diffusion."""
 
@@ -221,21 +243,36 @@ BREAK = Break()
 ROWS = ("n", "p")
 
 
-class Stack:
-    """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given."""
+def split(width, count, grid):
+    """count widths on the grid, as equal as the grid allows, that sum to width exactly."""
+    units, extra = divmod(width // grid, count)
+    return [(units + (k < extra)) * grid for k in range(count)]
 
-    def __init__(self, canvas, schematic, slots, single_contact=False):
+
+class Stack:
+    """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given.
+    Given fold, a device wider than its row is drawn as fingers that share diffusion, with copies of
+    the diffusion columns beside them, and the fingers of each gate column are joined by poly at
+    height fold; without it such a device is refused."""
+
+    def __init__(self, canvas, schematic, slots, single_contact=False, fold=None):
         self.c = canvas
         self.s = schematic
-        self.slots = list(slots)
         self.single_contact = single_contact
+        self.fold = fold
+        self.folds = []
+        self.copies = {}
+        self.slots = self._fold(list(slots)) if fold is not None else list(slots)
         self.used = set()
         self._validate()
         self.x = self._place()
         self.strips = {}
         self.polys = {}
+        self.extensions = {}
+        self.bridges = []
         self.activ = []
         self.pads = []
+        self.limits = {}
 
     def __getitem__(self, name):
         """The index of the column given that name."""
@@ -254,7 +291,120 @@ class Stack:
 
     def devices(self, index):
         slot = self.slots[index]
-        return {row: self.s.device(getattr(slot, row)) if getattr(slot, row) else None for row in ROWS}
+        found = {row: self.s.device(getattr(slot, row)) if getattr(slot, row) else None for row in ROWS}
+        if isinstance(slot, Finger):
+            for row, width in zip(ROWS, slot.widths):
+                if found[row]:
+                    found[row] = dataclasses.replace(found[row], w_nm=width)
+        return found
+
+    def room(self, row):
+        t = self.c.t
+        return t.nmos_top - t.nmos_bottom if row == "n" else t.pmos_top - t.pmos_bottom
+
+    def fingers(self, name):
+        """The gate columns that hold the devices of the gate column given that name, left to right."""
+        index = self[name]
+        return next((group for group in self.folds if index in group), [index])
+
+    # folding
+
+    def _fold(self, slots):
+        # sources holds, beside each column placed, the index in slots of the column it is or copies
+        out, sources = [], []
+        index = 0
+        while index < len(slots):
+            slot = slots[index]
+            devices = {}
+            if isinstance(slot, G):
+                devices = {row: self.s.device(getattr(slot, row)) for row in ROWS if getattr(slot, row)}
+            for device in devices.values():
+                self._check_grid(device)
+            counts = {row: -(-device.w_nm // self.room(row)) for row, device in devices.items()}
+            if not counts or max(counts.values()) < 2:
+                out.append(slot)
+                sources.append(index if isinstance(slot, D) else None)
+                index += 1
+                continue
+            if not out or not isinstance(out[-1], D) or index + 1 >= len(slots) or not isinstance(slots[index + 1], D):
+                raise LayoutError(f"{self.c.name}: gate column {index} needs a diffusion column on each side")
+            index = self._fold_gate(out, sources, slots, index, devices, counts)
+        placed = {source: column for column, source in enumerate(sources) if isinstance(source, int)}
+        self.copies = {column: placed[source[1]] for column, source in enumerate(sources) if isinstance(source, tuple)}
+        return out
+
+    def _fold_gate(self, out, sources, slots, index, devices, counts):
+        """Append the fingers of the gate column at index, and the diffusion between them, to out; returns
+        the index of the next slot to place. Fingers alternate the nets of the columns on either side, so
+        an even count ends on a copy of the left column. That copy ends the island where the right
+        column has no other gate, the fingers start on a copy of the right column where the left one has
+        none, and otherwise a break stands between the copy and the right column."""
+        slot, left, right = slots[index], out[-1], slots[index + 1]
+        count = max(counts.values())
+        left_alone = len(out) < 2 or isinstance(out[-2], Break)
+        right_alone = index + 2 >= len(slots) or isinstance(slots[index + 2], Break)
+        offset, originals, split_off = 0, {0: "L", count: "R"}, False
+        if not count % 2:
+            if right_alone:
+                originals = {0: "L", count - 1: "R"}
+            elif left_alone:
+                offset, originals = 1, {1: "L", count: "R"}
+            else:
+                originals, split_off = {0: "L"}, True
+        kinds = ["LR"[(j + offset) % 2] for j in range(count + 1)]
+        base = {"L": left, "R": right}
+        source = {"L": sources[-1], "R": index + 1}
+
+        # each row takes every finger, or for a device that fits its row the one finger that touches
+        # the fewest copies of a signal column
+        places = {}
+        for row, device in devices.items():
+            if counts[row] > 1:
+                places[row] = list(range(count))
+                continue
+
+            def cost(j):
+                ends = [k for k in (j, j + 1) if k not in originals]
+                signals = sum(1 for k in ends if getattr(base[kinds[k]], row) != device.bulk)
+                return signals, len(ends), j
+
+            places[row] = [min(range(count), key=cost)]
+        widths = {row: split(device.w_nm, len(places[row]), self.c.grid) for row, device in devices.items()}
+
+        # the columns keep the rows that a finger, or a gate beyond the ends, has a device in
+        beyond = {0: out[-2] if len(out) > 1 else None, count: slots[index + 2] if index + 2 < len(slots) else None}
+        out.pop()
+        sources.pop()
+        fingers = []
+        for j, kind in enumerate(kinds):
+            nets = {}
+            for row in ROWS:
+                touched = any(k in places.get(row, []) for k in (j - 1, j))
+                if j in originals and j in beyond and self._holds(beyond[j], row):
+                    touched = True
+                nets[row] = getattr(base[kind], row) if touched else None
+            if j in originals:
+                out.append(dataclasses.replace(base[kind], n=nets["n"], p=nets["p"]))
+                sources.append(source[kind])
+            else:
+                out.append(D(nets["n"], nets["p"]))
+                sources.append(("copy", source[kind]))
+            if j < count:
+                names = [getattr(slot, row) if j in places.get(row, []) else None for row in ROWS]
+                share = tuple(widths[row][places[row].index(j)] if j in places.get(row, []) else None
+                              for row in ROWS)
+                out.append(Finger(*names, name=slot.name if j == count - 1 else None, widths=share))
+                sources.append(None)
+                fingers.append(len(out) - 1)
+        if split_off:
+            out.append(BREAK)
+            sources.append(None)
+        self.folds.append(fingers)
+        return index + 1 if split_off else index + 2
+
+    @staticmethod
+    def _holds(slot, row):
+        return isinstance(slot, G) and getattr(slot, row) is not None
 
     def _neighbours(self, index):
         left, right = self.slots[index - 1], self.slots[index + 1]
@@ -301,7 +451,7 @@ class Stack:
                 if sides != {device.drain, device.source}:
                     raise self._refuse(device, f"{device.name} joins {device.drain} and {device.source}, "
                                                f"but its columns hold {sorted(map(str, sides))}")
-                if device.name in self.used:
+                if device.name in self.used and not isinstance(slot, Finger):
                     raise self._refuse(device, f"{device.name} is placed twice")
                 self._check_width(device)
                 self.used.add(device.name)
@@ -367,6 +517,9 @@ class Stack:
                             space = -(-r("poly_space") // 2)
                         else:
                             space = self._gate_space(gate, column, row)
+                            if row in self.slots[column].bare and device.w_nm > min(self._widths(column, row)):
+                                # the wider device's diffusion ends at the bare column above the narrower one
+                                space = max(space, r("activ_extension"))
                         step = max(step, space + device.l_nm // 2)
                 x[index] = x[index - 1] + step
             else:
@@ -374,6 +527,11 @@ class Stack:
             grid = self.c.grid
             x[index] = -(-x[index] // grid) * grid
         return x
+
+    def shift(self, index, amount):
+        """Move column index and every column right of it right by amount, to make room before it."""
+        for i in range(index, len(self.slots)):
+            self.x[i] += amount
 
     def align(self, index, pitch):
         """Move the island that holds column index right, by less than one pitch, until the column
@@ -412,11 +570,22 @@ class Stack:
                                        f"narrower than the least Activ width of {r('activ_width')} nm")
         if device.l_nm < r("poly_width"):
             raise self._refuse(device, f"{device.name} is shorter than the least gate length")
+        self._check_grid(device)
+
+    def _check_grid(self, device):
+        grid = self.c.grid
+        if device.w_nm % grid:
+            raise self._refuse(device, f"{device.name} is {device.w_nm} nm wide, off the {grid} nm grid")
+        if device.l_nm % (2 * grid):
+            # a gate is centred on its column, so each half of it must lie on the grid
+            raise self._refuse(device, f"{device.name} is {device.l_nm} nm long, not a multiple of {2 * grid} nm")
 
     def draw(self):
         for index, slot in enumerate(self.slots):
             if isinstance(slot, G):
                 self._draw_gate(index)
+        for group in self.folds:
+            self.poly_bridge(group[0], group[-1], self.fold, gates=group)
         for index, slot in enumerate(self.slots):
             if isinstance(slot, D):
                 for row in ROWS:
@@ -438,6 +607,13 @@ class Stack:
         if len(extents) == 2:
             width = min(extents["n"][2], extents["p"][2])
             c.rect("GatPoly", xc - width // 2, extents["n"][1], xc - width // 2 + width, extents["p"][0])
+        elif isinstance(self.slots[index], Finger):
+            # a finger with one device reaches the poly that joins the fingers
+            pad = r("cont_size") + 2 * r("cont_poly_enclosure")
+            (row, (y0, y1, length)), = extents.items()
+            low, high = (y1, self.fold + pad // 2) if row == "n" else (self.fold - pad // 2, y0)
+            if high > low:
+                self.extensions[index] = c.rect("GatPoly", xc - length // 2, low, xc - length // 2 + length, high)
         self.polys[index] = extents
 
     def _widths(self, index, row):
@@ -456,25 +632,14 @@ class Stack:
         widths = self._widths(index, row)
         if not widths:
             raise LayoutError(f"{c.name}: diffusion column {index} has a {row} net but no device beside it")
-        size, space, enclosure = r("cont_size"), r("cont_space"), r("cont_activ_enclosure")
+        size = r("cont_size")
         y0, y1 = self._row_extent(row, self.column_height(index, row))
         self.activ.append(c.rect("Activ", self.x[index] - self._end(), y0, self.x[index] + self._end(), y1))
-        low, high = y0 + enclosure, y1 - enclosure
-        count = (high - low + space) // (size + space)
-        if count < 1:
-            raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
         single = self.single_contact and not slot.full
-        if single:
-            count = 1
-        xc = self.x[index]
-        boxes = []
-        for k in range(count):
-            if row == "n":
-                b = low + k * (size + space)
-            else:
-                b = high - size - k * (size + space)
-            boxes.append(c.rect("Cont", xc - size // 2, b, xc - size // 2 + size, b + size))
         endcap = r("metal1_cont_endcap")
+        bottoms = self._contact_bottoms(index, row)
+        xc = self.x[index]
+        boxes = [c.rect("Cont", xc - size // 2, b, xc - size // 2 + size, b + size) for b in bottoms]
         side = r("metal1_cont_enclosure")
         width = max(size + 2 * side, r("metal1_width"))
         if single:
@@ -495,6 +660,45 @@ class Stack:
             top = t.height
         self.strips[(index, row)] = c.m1(xc - width // 2, bottom, xc - width // 2 + width, top)
 
+    def _contact_bottoms(self, index, row):
+        c, r = self.c, self.c.r
+        size, space, enclosure = r("cont_size"), r("cont_space"), r("cont_activ_enclosure")
+        y0, y1 = self._row_extent(row, self.column_height(index, row))
+        low, high = y0 + enclosure, y1 - enclosure
+        count = (high - low + space) // (size + space)
+        if count < 1:
+            raise LayoutError(f"{c.name}: no contact fits in diffusion column {index} ({row})")
+        if self.single_contact and not self.slots[index].full:
+            count = 1
+        endcap = r("metal1_cont_endcap")
+        bottoms = [low + k * (size + space) if row == "n" else high - size - k * (size + space) for k in range(count)]
+        limit = self.limits.get((index, row))
+        if limit is not None:
+            bottoms = [b for b in bottoms if (b + size + endcap <= limit if row == "n" else b - endcap >= limit)]
+            if not bottoms:
+                raise LayoutError(f"{c.name}: no contact of diffusion column {index} ({row}) keeps clear of "
+                                  f"y = {limit} nm")
+        return bottoms
+
+    def contact_extent(self, index, row):
+        """The lowest and highest y of the Metal1 over the contacts of a diffusion column, before it is drawn."""
+        bottoms = self._contact_bottoms(index, row)
+        endcap = self.c.r("metal1_cont_endcap")
+        return min(bottoms) - endcap, max(bottoms) + self.c.r("cont_size") + endcap
+
+    def activ_extent(self, first, last, row):
+        """The highest top of the NMOS Activ, or the lowest bottom of the PMOS Activ, from column first to
+        column last, before it is drawn."""
+        heights = []
+        for index in range(first, last + 1):
+            slot = self.slots[index]
+            if isinstance(slot, G) and self.devices(index)[row]:
+                heights.append(self.devices(index)[row].w_nm)
+            elif isinstance(slot, D) and getattr(slot, row):
+                heights.append(self.column_height(index, row))
+        ends = [self._row_extent(row, height) for height in heights]
+        return max(top for _, top in ends) if row == "n" else min(bottom for bottom, _ in ends)
+
     def strip(self, index, row):
         return self.strips[(index, row)]
 
@@ -503,24 +707,73 @@ class Stack:
         n, p = self.strip(index, "n"), self.strip(index, "p")
         return self.c.m1(n.x0, n.y0, n.x1, p.y1)
 
+    def reach(self, index, y):
+        """Metal1 from the contacts of a diffusion column to height y: through the column where it has
+        both rows, else from its one row."""
+        rows = [row for row in ROWS if (index, row) in self.strips]
+        if len(rows) == 2:
+            return self.through(index)
+        box = self.strip(index, rows[0])
+        return self.c.m1(box.x0, min(box.y0, y), box.x1, max(box.y1, y))
+
+    def reach_box(self, index, y):
+        """The Metal1 that reach draws, before it is drawn."""
+        boxes = [self.strip(index, row) for row in ROWS if (index, row) in self.strips]
+        return Box(boxes[0].x0, min(min(b.y0 for b in boxes), y), boxes[0].x1, max(max(b.y1 for b in boxes), y))
+
+    def copies_of(self, index):
+        return sorted(copy for copy, original in self.copies.items() if original == index)
+
+    def join_copies(self, index, y):
+        """Metal1 at height y from each copy of diffusion column index, which folding drew, to the column."""
+        for copy in self.copies_of(index):
+            self.reach(copy, y)
+            self.c.hwire(y, self.x[copy], self.x[index])
+
+    def metal_boxes(self, reach=None, skip=()):
+        """The Metal1 of the contacts of every diffusion column whose net is not in skip, with each column
+        of reach carried to the height it maps to, before those joins are drawn."""
+        boxes = [box for (index, row), box in self.strips.items() if getattr(self.slots[index], row) not in skip]
+        for index, y in (reach or {}).items():
+            if not {self.slots[index].n, self.slots[index].p} & set(skip):
+                boxes.append(self.reach_box(index, y))
+        return boxes
+
     def gate_contact(self, index, y, dx=0, across=False):
         """A poly contact on gate column index, at height y and dx off its centre; returns its Metal1,
         whose endcaps lie across the column when across is set, so that it is no taller than a wire."""
         c, r = self.c, self.c.r
         xc = self.x[index] + dx
         size = r("cont_size")
-        pad = size + 2 * r("cont_poly_enclosure")
-        c.box("GatPoly", around(xc, y, pad, pad))
+        poly = self.contact_poly(index, y, dx)
+        for box in poly:
+            c.box("GatPoly", box)
+        self.meet(index, poly)
+        c.box("Cont", around(xc, y, size, size))
+        return c.box("Metal1", self.contact_metal(index, y, dx, across))
+
+    def contact_poly(self, index, y, dx=0):
+        """The poly of a gate contact on gate column index at height y and dx off its centre: its pad, and
+        where it is off the gate, the poly that joins the two."""
+        r = self.c.r
+        xc = self.x[index] + dx
+        pad = r("cont_size") + 2 * r("cont_poly_enclosure")
+        boxes = [around(xc, y, pad, pad)]
         if dx:
             width = self._poly_width(index)
             gate = self.x[index]
-            c.rect("GatPoly", min(gate - width // 2, xc), y - pad // 2, max(gate - width // 2 + width, xc), y - pad // 2 + pad)
-        c.box("Cont", around(xc, y, size, size))
-        width = size + 2 * r("metal1_cont_enclosure")
-        height = size + 2 * r("metal1_cont_endcap")
+            boxes.append(Box(min(gate - width // 2, xc), y - pad // 2, max(gate - width // 2 + width, xc),
+                             y - pad // 2 + pad))
+        return boxes
+
+    def contact_metal(self, index, y, dx=0, across=False):
+        """The Metal1 that gate_contact draws."""
+        r = self.c.r
+        size = r("cont_size")
+        width, height = size + 2 * r("metal1_cont_enclosure"), size + 2 * r("metal1_cont_endcap")
         if across:
             width, height = height, width
-        return c.box("Metal1", around(xc, y, width, height))
+        return around(self.x[index] + dx, y, width, height)
 
     def contact_dx(self, index, y, across=False, keep_off=()):
         """The shift nearest the gate's centre at which a poly contact at height y keeps the poly
@@ -535,10 +788,6 @@ class Stack:
         width = self._poly_width(index)
         others = [box for gate, extents in self.polys.items() if gate != index
                   for box in self._gate_boxes(gate)] + [box for gate, box in self.pads if gate != index]
-
-        def clear(a, b, space):
-            return (a.x1 + space <= b.x0 or b.x1 + space <= a.x0 or
-                    a.y1 + space <= b.y0 or b.y1 + space <= a.y0)
 
         reach = max(self.x[index + 1] - own, own - self.x[index - 1])
         for step in sorted(range(-reach // grid, reach // grid + 1), key=lambda k: (abs(k), k)):
@@ -580,6 +829,8 @@ class Stack:
             n, p = self.polys[index]["n"], self.polys[index]["p"]
             width = min(n[2], p[2])
             boxes.append(Box(xc - width // 2, n[1], xc - width // 2 + width, p[0]))
+        if index in self.extensions:
+            boxes.append(self.extensions[index])
         return boxes
 
     def metal_half(self):
@@ -609,8 +860,62 @@ class Stack:
     def _poly_width(self, index):
         return min(e[2] for e in self.polys[index].values())
 
-    def poly_bridge(self, first, last, y):
+    def poly_bridge(self, first, last, y, gates=None):
         """Poly joining two gate columns at height y, wide enough for a contact on it."""
-        c, r = self.c, self.c.r
-        pad = r("cont_size") + 2 * r("cont_poly_enclosure")
-        c.rect("GatPoly", self.x[first], y - pad // 2, self.x[last], y - pad // 2 + pad)
+        box = self.bridge_box(first, last, y)
+        self.c.box("GatPoly", box)
+        for index in range(first, last + 1):
+            if index in self.polys:
+                self.meet(index, [box])
+        self.bridges.append((set(gates or (first, last)), box))
+        return box
+
+    def meet(self, index, boxes):
+        """Carry the poly of a row of gate column index to any of boxes, poly of its own net, that it
+        ends short of by less than the poly space, since the gap would be a notch. A row no wider than
+        the poly between the rows ends on that poly, and is left as it is."""
+        r = self.c.r
+        space, endcap = r("poly_space"), r("poly_endcap")
+        extents = self.polys[index]
+        join = min(length for _, _, length in extents.values())
+        xc = self.x[index]
+        for row, (y0, y1, length) in extents.items():
+            if len(extents) == 2 and length <= join:
+                continue
+            poly = Box(xc - length // 2, y0 - endcap, xc - length // 2 + length, y1 + endcap)
+            for box in boxes:
+                low, high = (poly.y1, box.y0) if row == "n" else (box.y1, poly.y0)
+                if 0 < high - low < space and box.x0 < poly.x1 and poly.x0 < box.x1:
+                    self.c.rect("GatPoly", poly.x0, low, poly.x1, high)
+                    break
+
+    def bridge_box(self, first, last, y):
+        pad = self.c.r("cont_size") + 2 * self.c.r("cont_poly_enclosure")
+        return Box(self.x[first], y - pad // 2, self.x[last], y - pad // 2 + pad)
+
+    def keep_clear(self, index, row, y):
+        """Draw only the contacts of diffusion column index whose Metal1 stays below y in the n row, or
+        above y in the p row, so that a wire can pass there."""
+        self.limits[(index, row)] = y
+
+    # clearances of shapes still to be drawn
+
+    def poly_clear(self, boxes, own=(), extra=()):
+        """Whether poly drawn as boxes, which join one another, keeps the poly space to the gates, bridges
+        and gate contacts of other nets, and to those of the gate columns in own unless it joins them.
+        extra adds shapes still to be drawn, each with the gate columns of its net."""
+        space = self.c.r("poly_space")
+        shapes = [({gate}, self._gate_boxes(gate)) for gate in self.polys]
+        shapes += [(gates, [other]) for gates, other in self.bridges + [({g}, b) for g, b in self.pads] + list(extra)]
+        for gates, others in shapes:
+            if gates & set(own) and any(touch(box, other) for box in boxes for other in others):
+                continue
+            if not all(clear(box, other, space) for box in boxes for other in others):
+                return False
+        return True
+
+    def activ_clear(self, poly, cont=None):
+        """Whether poly at poly, and a contact on it at cont, keep their spaces to every diffusion."""
+        r = self.c.r
+        return all(clear(poly, box, r("poly_activ_space")) and
+                   (cont is None or clear(cont, box, r("poly_cont_activ_space"))) for box in self.activ)

@@ -301,7 +301,8 @@ def setting(name):
     return value
 
 
-def measure(name, header, netlist, folder, vdd):
+def measure(name, header, netlist, folder, vdd, width=None):
+    """The bench's figures for one netlist, with the cell's width from its committed LEF unless given."""
     cell = cells.get(name)
     table = ganged(name)
     folder = Path(folder)
@@ -321,7 +322,10 @@ def measure(name, header, netlist, folder, vdd):
     if not (folder / SWEEP).is_file():
         raise BenchError(f"ngspice wrote no {SWEEP}")
     sweep = parse_sweep((folder / SWEEP).read_text(), table)
-    width = cell_width(rules.ROOT / "views" / "lef" / f"{name}.lef", name)
+    if width is None:
+        width = cell_width(rules.ROOT / "views" / "lef" / f"{name}.lef", name)
+    elif width <= 0:
+        raise BenchError(f"{name} is {width} um wide")
     return figures(cell, table, states, sweep, vdd, width)
 
 

@@ -1,5 +1,7 @@
-# Sizes at which the generators must draw a cell clean in the kit's DRC. `umpire-adders draw-cases`
-# draws each case under its own name, and `signoff run signoff/cases.toml --only drc` checks them.
+# Sizes at which the generators must draw a cell clean in the kit's DRC. A case sets the widths, the
+# lengths or both, in um, of some devices of the cell's committed schematic, and every other device
+# keeps its committed size. `umpire-adders draw-cases` draws each case under its own name, and
+# `signoff run signoff/cases.toml --only drc` checks them.
 
 [[case]]
 name = "um_fa_mirror_1_next1"
@@ -150,3 +152,359 @@ MPSCN = 0.30
 MPSA2 = 0.30
 MPSB2 = 0.30
 MPSCI2 = 0.30
+
+[[case]]
+name = "um_fa_gla_1_mpsd_w0p28"
+cell = "um_fa_gla_1"
+reason = "mutant of the committed schematic, MPSD alone at 0.28 um wide, which drew M1.b errors before the notch at the D jumper's landing was filled"
+[case.widths]
+MPSD = 0.28
+
+[[case]]
+name = "um_fa_gla_1_mnsf_l0p26"
+cell = "um_fa_gla_1"
+reason = "mutant of the committed schematic, MNSF alone at 0.26 um long, which drew M1.b errors before the notch at the F jumper's landing was filled"
+[case.lengths]
+MNSF = 0.26
+
+[[case]]
+name = "um_fa_gla_1_mnsd_w0p18"
+cell = "um_fa_gla_1"
+reason = "mutant of the committed schematic, MNSD alone at 0.18 um wide, which drew Act.c and M1.b errors before the wider device beside SN1 was given its drain extension"
+[case.widths]
+MNSD = 0.18
+
+[[case]]
+name = "um_fa_gla_1_mnse_w0p18"
+cell = "um_fa_gla_1"
+reason = "mutant of the committed schematic, MNSE alone at 0.18 um wide, which drew Act.c errors before the wider device beside SN1 was given its drain extension"
+[case.widths]
+MNSE = 0.18
+
+[[case]]
+name = "um_fa_gla_1_least"
+cell = "um_fa_gla_1"
+reason = "every device at 0.15 by 0.13 um, the least of the sizing loop's range"
+[case.widths]
+MNA = 0.15
+MPA = 0.15
+MNB = 0.15
+MPB = 0.15
+MNC = 0.15
+MPC = 0.15
+MNX = 0.15
+MPX = 0.15
+MND = 0.15
+MPD = 0.15
+MNE = 0.15
+MPE = 0.15
+MNF = 0.15
+MPF = 0.15
+MNEN = 0.15
+MPEN = 0.15
+MNCO = 0.15
+MPCO = 0.15
+MNSD = 0.15
+MNSE = 0.15
+MNSF = 0.15
+MPSD = 0.15
+MPSE = 0.15
+MPSF = 0.15
+MNS = 0.15
+MPS = 0.15
+[case.lengths]
+MNA = 0.13
+MPA = 0.13
+MNB = 0.13
+MPB = 0.13
+MNC = 0.13
+MPC = 0.13
+MNX = 0.13
+MPX = 0.13
+MND = 0.13
+MPD = 0.13
+MNE = 0.13
+MPE = 0.13
+MNF = 0.13
+MPF = 0.13
+MNEN = 0.13
+MPEN = 0.13
+MNCO = 0.13
+MPCO = 0.13
+MNSD = 0.13
+MNSE = 0.13
+MNSF = 0.13
+MPSD = 0.13
+MPSE = 0.13
+MPSF = 0.13
+MNS = 0.13
+MPS = 0.13
+
+[[case]]
+name = "um_fa_gla_1_greatest"
+cell = "um_fa_gla_1"
+reason = "the ganged stage and the decoders at 2.4 by 2.5 um, the output stage as wide as its rows and 0.5 um long"
+[case.widths]
+MNA = 2.40
+MPA = 2.40
+MNB = 2.40
+MPB = 2.40
+MNC = 2.40
+MPC = 2.40
+MNX = 2.40
+MPX = 2.40
+MND = 2.40
+MPD = 2.40
+MNE = 2.40
+MPE = 2.40
+MNF = 2.40
+MPF = 2.40
+MNEN = 0.96
+MPEN = 1.24
+MNCO = 0.96
+MPCO = 1.24
+MNSD = 0.96
+MNSE = 0.96
+MNSF = 0.96
+MPSD = 1.24
+MPSE = 1.24
+MPSF = 1.24
+MNS = 0.96
+MPS = 1.24
+[case.lengths]
+MNA = 2.50
+MPA = 2.50
+MNB = 2.50
+MPB = 2.50
+MNC = 2.50
+MPC = 2.50
+MNX = 2.50
+MPX = 2.50
+MND = 2.50
+MPD = 2.50
+MNE = 2.50
+MPE = 2.50
+MNF = 2.50
+MPF = 2.50
+MNEN = 0.50
+MPEN = 0.50
+MNCO = 0.50
+MPCO = 0.50
+MNSD = 0.50
+MNSE = 0.50
+MNSF = 0.50
+MPSD = 0.50
+MPSE = 0.50
+MPSF = 0.50
+MNS = 0.50
+MPS = 0.50
+
+[[case]]
+name = "um_fa_gla_1_wide_short"
+cell = "um_fa_gla_1"
+reason = "the ganged stage and the decoders at 2.4 by 0.13 um"
+[case.widths]
+MNA = 2.40
+MPA = 2.40
+MNB = 2.40
+MPB = 2.40
+MNC = 2.40
+MPC = 2.40
+MNX = 2.40
+MPX = 2.40
+MND = 2.40
+MPD = 2.40
+MNE = 2.40
+MPE = 2.40
+MNF = 2.40
+MPF = 2.40
+[case.lengths]
+MNA = 0.13
+MPA = 0.13
+MNB = 0.13
+MPB = 0.13
+MNC = 0.13
+MPC = 0.13
+MNX = 0.13
+MPX = 0.13
+MND = 0.13
+MPD = 0.13
+MNE = 0.13
+MPE = 0.13
+MNF = 0.13
+MPF = 0.13
+
+[[case]]
+name = "um_fa_gla_1_narrow_long"
+cell = "um_fa_gla_1"
+reason = "the ganged stage and the decoders at 0.15 by 2.5 um"
+[case.widths]
+MNA = 0.15
+MPA = 0.15
+MNB = 0.15
+MPB = 0.15
+MNC = 0.15
+MPC = 0.15
+MNX = 0.15
+MPX = 0.15
+MND = 0.15
+MPD = 0.15
+MNE = 0.15
+MPE = 0.15
+MNF = 0.15
+MPF = 0.15
+[case.lengths]
+MNA = 2.50
+MPA = 2.50
+MNB = 2.50
+MPB = 2.50
+MNC = 2.50
+MPC = 2.50
+MNX = 2.50
+MPX = 2.50
+MND = 2.50
+MPD = 2.50
+MNE = 2.50
+MPE = 2.50
+MNF = 2.50
+MPF = 2.50
+
+[[case]]
+name = "um_fa_gla_1_two_fingers"
+cell = "um_fa_gla_1"
+reason = "the ganged stage and the decoders 10 nm wider than their rows, in two fingers each"
+[case.widths]
+MNA = 0.97
+MPA = 1.25
+MNB = 0.97
+MPB = 1.25
+MNC = 0.97
+MPC = 1.25
+MNX = 0.97
+MPX = 1.25
+MND = 0.97
+MPD = 1.25
+MNE = 0.97
+MPE = 1.25
+MNF = 0.97
+MPF = 1.25
+[case.lengths]
+MNA = 0.13
+MPA = 0.13
+MNB = 0.13
+MPB = 0.13
+MNC = 0.13
+MPC = 0.13
+MNX = 0.13
+MPX = 0.13
+MND = 0.13
+MPD = 0.13
+MNE = 0.13
+MPE = 0.13
+MNF = 0.13
+MPF = 0.13
+
+[[case]]
+name = "um_fa_gla_1_mixed_fingers"
+cell = "um_fa_gla_1"
+reason = "one, two and three fingers beside one another, at mixed lengths"
+[case.widths]
+MNA = 0.97
+MPA = 1.25
+MNB = 1.92
+MPB = 2.40
+MNC = 1.93
+MPC = 0.50
+MNX = 2.40
+MPX = 1.24
+MND = 0.96
+MPD = 2.00
+MNE = 1.20
+MPE = 0.15
+MNF = 2.20
+MPF = 1.30
+[case.lengths]
+MNA = 0.13
+MPA = 0.30
+MNB = 0.50
+MPB = 0.13
+MNC = 1.00
+MPC = 0.14
+MNX = 0.20
+MPX = 2.50
+MND = 0.13
+MPD = 0.60
+MNE = 0.13
+MPE = 0.13
+MNF = 0.25
+MPF = 1.50
+
+[[case]]
+name = "um_fa_gla_1_search"
+cell = "um_fa_gla_1"
+reason = "a point of the schematic search, far from the committed sizes in INV_x and the decoders"
+[case.widths]
+MNA = 0.15
+MPA = 0.17
+MNB = 0.15
+MPB = 0.17
+MNC = 0.15
+MPC = 0.17
+MNX = 1.20
+MPX = 1.20
+MND = 0.20
+MPD = 2.00
+MNE = 0.60
+MPE = 0.60
+MNF = 2.40
+MPF = 0.20
+[case.lengths]
+MNA = 2.00
+MPA = 0.42
+MNB = 2.00
+MPB = 0.42
+MNC = 2.00
+MPC = 0.42
+MNX = 1.40
+MPX = 0.70
+MND = 0.13
+MPD = 0.30
+MNE = 0.18
+MPE = 0.13
+MNF = 1.00
+MPF = 0.13
+
+[[case]]
+name = "um_fa_gla_1_long_gates"
+cell = "um_fa_gla_1"
+reason = "the ganged stage and the decoders at 0.15 by 20 um, the longest that the generator draws, which holds the 16.8 um MPF of the inv_f_oversized_logic fault"
+[case.widths]
+MNA = 0.15
+MPA = 0.15
+MNB = 0.15
+MPB = 0.15
+MNC = 0.15
+MPC = 0.15
+MNX = 0.15
+MPX = 0.15
+MND = 0.15
+MPD = 0.15
+MNE = 0.15
+MPE = 0.15
+MNF = 0.15
+MPF = 0.15
+[case.lengths]
+MNA = 20.00
+MPA = 20.00
+MNB = 20.00
+MPB = 20.00
+MNC = 20.00
+MPC = 20.00
+MNX = 20.00
+MPX = 20.00
+MND = 20.00
+MPD = 20.00
+MNE = 20.00
+MPE = 20.00
+MNF = 20.00
+MPF = 20.00

@@ -1,4 +1,4 @@
-* um_fa_gla_1 with INV_e's NMOS wider than the row
+* um_fa_gla_1 with INV_e's NMOS wider than the generator draws
 .SUBCKT um_fa_gla_1 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
 MNA Q A VSS VSS sg13_lv_nmos w=0.15u l=0.92u
@@ -11,7 +11,7 @@ MNX Q Q VSS VSS sg13_lv_nmos w=0.44u l=0.22u
 MPX Q Q VDD VDD sg13_lv_pmos w=0.61u l=0.13u
 MND D Q VSS VSS sg13_lv_nmos w=0.15u l=1.50u
 MPD D Q VDD VDD sg13_lv_pmos w=1.24u l=0.13u
-MNE E Q VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+MNE E Q VSS VSS sg13_lv_nmos w=2.45u l=0.13u
 MPE E Q VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 MNF F Q VSS VSS sg13_lv_nmos w=0.80u l=0.20u
 MPF F Q VDD VDD sg13_lv_pmos w=0.20u l=0.70u
