@@ -17,94 +17,9 @@ Every figure below comes from ``signoff run signoff/umpire.toml --only spec`` at
 um_fa_gla_1
 -----------
 
-.. list-table:: Q and the supply current in each input state (A, B, CI)
-   :header-rows: 1
+um_fa_gla_1 is now sized by its sizing loop, and the figures of the bench at every point of its rows (Q in each state, thresholds, margins, supply current and mismatch) are given in the document "Sizing of the GLA adder", section "Levels at every point", from the sign-off run of the two-core CI run of commit 36244c4.
 
-   * - state
-     - Q at tt (V)
-     - current at tt (uA)
-     - Q at ss (V)
-     - current at ss (uA)
-   * - 000
-     - 0.8014
-     - 48.470
-     - 0.7368
-     - 24.966
-   * - 001, 010, 100
-     - 0.6481
-     - 49.227
-     - 0.5972
-     - 23.857
-   * - 011, 101, 110
-     - 0.4743
-     - 47.238
-     - 0.4323
-     - 23.205
-   * - 111
-     - 0.3355
-     - 44.516
-     - 0.3097
-     - 22.429
-
-The three states of one level give the same figures to the printed digit, because the extraction carries no wire resistance and the three input inverters have the same sizes.
-
-.. list-table:: Decoder thresholds and margins
-   :header-rows: 1
-
-   * - decoder
-     - threshold at tt (V)
-     - upper, lower margin at tt (mV)
-     - threshold at ss (V)
-     - upper, lower margin at ss (mV)
-   * - INV_d (q0, q1)
-     - 0.7166
-     - 84.8, 68.4
-     - 0.6464
-     - 90.5, 49.2
-   * - INV_e (q1, q2)
-     - 0.5562
-     - 91.9, 81.9
-     - 0.5006
-     - 96.5, 68.3
-   * - INV_f (q2, q3)
-     - 0.4123
-     - 62.0, 76.8
-     - 0.3626
-     - 69.7, 53.0
-
-The least margin is 62.0 mV at tt (INV_f against q2) and 49.2 mV at ss (INV_d against q1). The largest current is 49.227 uA at tt, 3.308 uA/um of the 14.88 um cell, and 24.966 uA at ss. S and CO settle on their rails in all eight states at both corners. Over the 30 mismatch samples at tt the least margin ranged from 40.1 mV to 64.3 mV (mean 54.4 mV, standard deviation 6.9 mV), no output missed, and the largest current was 53.344 uA.
-
-The cell is still sized for tt at 25 C and ss at 125 C alone, and it fails its rows at the other temperatures.
-
-.. list-table:: Least margin, output errors and current at the other points
-   :header-rows: 1
-
-   * - point
-     - margins D upper, D lower, E upper, E lower, F upper, F lower (mV)
-     - output errors
-     - largest current (uA, uA/um)
-   * - tt, -40 C
-     - 150.2, 17.4, 95.8, 121.3, -4.3, 155.1
-     - 3
-     - 53.265, 3.580
-   * - tt, 125 C
-     - -10.0, 139.1, 109.0, 24.0, 166.7, -49.7
-     - 2
-     - 54.955, 3.693
-   * - ss, -40 C
-     - 249.9, -100.7, 133.6, 181.4, -118.6, 242.2
-     - 6
-     - 31.214, 2.098
-   * - tt, 1.14 V
-     - 102.0, 50.8, 84.7, 94.5, 37.3, 95.8
-     - 0
-     - 41.096, 2.762
-   * - tt, 1.26 V
-     - 67.3, 86.4, 99.7, 69.9, 86.0, 57.0
-     - 0
-     - 58.587, 3.937
-
-Cold moves the thresholds of INV_d and INV_f toward the middle while the levels spread, so the lower margin of INV_d and the upper margin of INV_f fail. Heat moves them the other way. Both decoders pair a long device with a short one of the other polarity, and the two drift apart with temperature. Over 30 mismatch samples the least margin ranged from -29.0 mV to 8.2 mV at tt and -40 C, and from -63.3 mV to -31.3 mV at tt and 125 C, with up to 4 outputs wrong in a sample at each.
+At its first sizes, chosen at tt 25 C and ss 125 C alone, the bench gave least margins of 62.0 mV at tt and 49.2 mV at ss, but -4.3 mV at tt -40 C, -49.7 mV at tt 125 C and -118.6 mV at ss -40 C, with up to six outputs wrong (trial 0 of ``runs/gla_sizing.csv``, which the sizing loop measures again in every run). Cold moved the thresholds of INV_d and INV_f toward the middle while the levels spread, and heat moved them the other way, because both decoders paired a long device with a short one of the other polarity.
 
 um_maj3_gla_1
 -------------
@@ -173,4 +88,4 @@ The unit tests of the bench give margins of 25.1 mV and 24.9 mV and currents of 
 Fault
 -----
 
-inv_f_oversized_margin lengthens MPF, the PMOS of INV_f, 2.5 times (0.70 um to 1.75 um) in the CDL. Its patch comes from ``tests/faults/inv_f_patch.py``, as the patch of inv_f_oversized_logic does with 24 times. The weaker pull-up lowers INV_f's threshold toward q3. In the sign-off run at commit c262033, spec:gla_margin caught it with a least margin of 41.1 mV at tt and 16.5 mV at ss. The multiple was chosen from the bench run on copies of the extracted netlist with MPF lengthened 1.5 to 6 times, from a script that was not committed. At 2.5 times no output missed at tt or ss, at 4 times one output missed at ss, so the fault lowers the margin without breaking the logic.
+inv_f_oversized_margin lengthens MPF, the PMOS of INV_f, 2.5 times in the CDL (0.13 um to 0.32 um at the sizes of the sizing loop). Its patch comes from ``tests/faults/inv_f_patch.py``, as the patch of inv_f_oversized_logic does with 24 times, and the sizing loop's write-back writes both again. The weaker pull-up lowers INV_f's threshold toward q3. In the sign-off run of the two-core CI run of commit 36244c4, spec:gla_margin caught it with a least margin of 38.5 mV at tt and 10 mV at ss, and inv_f_oversized_logic failed logic in three steps of S at tt and ss. At the first sizes the same multiple (0.70 um to 1.75 um) gave 41.1 mV at tt and 16.5 mV at ss at commit c262033. That multiple was chosen at the first sizes from the bench run on copies of the extracted netlist with MPF lengthened 1.5 to 6 times, from a script that was not committed.

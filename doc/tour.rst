@@ -28,7 +28,7 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route that ``make tour`` made on the tree of commit 7e771fc (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``), the longest path runs from the register of b[0] through the carry of four um_fa_gla_1 cells, 0.37 ns each, and the sum of the last to the register of sum[3]. It arrives at 2.63 ns and meets the 5 ns clock with 2.42 ns of slack.
+In the route that ``make tour`` made with um_fa_gla_1 at the sizes of its sizing loop (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``, tree of commit 36244c4), the longest path runs from the register of b[0] through the carry of three um_fa_gla_1 cells, 0.68 ns each, and the sum of the fourth to the register of sum[3]. It arrives at 3.42 ns and meets the 5 ns clock with 1.64 ns of slack.
 
 Carry delay a bit
 -----------------
@@ -43,15 +43,15 @@ Carry delay a bit
      - falling carry (ps)
      - mean (ps)
    * - um_fa_gla_1
-     - 365.5
-     - 327.1
-     - 346.3
+     - 681.6
+     - 674.8
+     - 678.2
    * - um_fa_mirror_1
-     - 128.1
-     - 138.8
-     - 133.5
+     - 130.4
+     - 140.9
+     - 135.7
 
-The mirror adder carries 2.6 times faster than the ganged-logic adder. OpenSTA runs with no case analysis, so it takes the slowest of the CI to CO arcs over every side state at each edge, which makes these figures larger than the delay of one side state. The delay from one CO to the next, which adds the wire between the cells, is within 0.7 ps of these figures.
+The mirror adder carries 5.0 times faster than the ganged-logic adder. Before the sizing loop, um_fa_gla_1 took 346.3 ps a bit here (365.5 ps rising and 327.1 ps falling) and the mirror adder 133.5 ps, but that adder decoded only at 25 C and at ss 125 C. OpenSTA runs with no case analysis, so it takes the slowest of the CI to CO arcs over every side state at each edge, which makes these figures larger than the delay of one side state. The delay from one CO to the next, which adds the wire between the cells, is within 0.7 ps of these figures.
 
 Limits of the present block
 ---------------------------

@@ -4,10 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from umpire_adders import cdl, cells, rules, screen, sizing
+from umpire_adders import cdl, cells, screen, sizing
 
 MUTANTS = Path(__file__).parent / "cases" / "sizing" / "mutants.toml"
-BOUNDS = {"w": (screen.LEAST_WIDTH, screen.GREATEST_WIDTH), "l": (screen.LEAST_LENGTH, screen.GREATEST_LENGTH)}
 # mutants that meet every binding row at the committed sizes, each listed as a miss in signoff/pending
 MISSES = set()
 
@@ -20,7 +19,7 @@ def mutated(text, mutant):
     """The committed schematic with one size scaled, snapped to the grid and held within the loop's range."""
     device = cdl.parse(text)[sizing.CELL].device(mutant["device"])
     before = device.w_nm if mutant["size"] == "w" else device.l_nm
-    least, greatest = BOUNDS[mutant["size"]]
+    least, greatest = sizing.BOUNDS[mutant["size"]]
     after = screen.snap(before * mutant["factor"], least, greatest)
     if after == before:
         raise AssertionError(f"{mutant['name']} leaves {mutant['device']} at {before} nm")

@@ -319,3 +319,47 @@ def test_loop_agrees_with_the_bench_that_signoff_runs(limits):
     figures = {(r["row"], r["where"]): float(r["value"]) for r in csv.DictReader(values.read_text().splitlines())}
     assert margin == pytest.approx(figures[("gla_margin", "tt temp=125.0")], abs=1.0)
     assert current == pytest.approx(figures[("gla_static_current", "tt temp=125.0")], rel=0.01)
+
+
+def liberty_carry(limits):
+    """The typical Liberty's CI to CO delays in ps with A high and B low, at the loop's slew and load."""
+    from umpire_adders import chain, characterise, liberty, measure
+    path = liberty.library_path(rules.ROOT / "views" / "lib", characterise.corner("tt"))
+    library = liberty.read(path)
+    cell = library.find("cell", sizing.CELL)[0]
+    carry_in = cell.find("pin", "CI")[0]
+    arc = next(t for t in cell.find("pin", "CO")[0].find("timing")
+               if t.attributes.get("related_pin") == "CI" and chain.when_state(t.attributes["when"], "CO") == {"A": 1, "B": 0})
+    derate = float(library.attributes["slew_derate_from_library"])
+    found = {}
+    for edge in ("rise", "fall"):
+        lower = float(library.attributes[f"slew_lower_threshold_pct_{edge}"])
+        upper = float(library.attributes[f"slew_upper_threshold_pct_{edge}"])
+        slew = sizing.SLEW * (upper - lower) / (100 * (measure.SLEW_HIGH - measure.SLEW_LOW)) / derate
+        load = sizing.LOADS * float(carry_in.attributes.get(f"{edge}_capacitance", carry_in.attributes.get("capacitance")))
+        table = arc.find(f"cell_{edge}")[0]
+        slews = chain._index(table, library, "index_1", path)
+        loads = chain._index(table, library, "index_2", path)
+        found[edge] = chain.bilinear(slews, loads, liberty.table_values(table), slew, load) * 1000
+    return found
+
+
+def loop_carry(limits):
+    row = committed_row(limits)
+    return {"rise": float(row["carry_ps_a1_b0_rise"]), "fall": float(row["carry_ps_a1_b0_fall"])}
+
+
+def test_loop_carry_agrees_with_the_typical_liberty(limits):
+    # The loop's carry is not simulated again by sign-off, so it is held to the Liberty table that
+    # the arcs check does simulate, at the loop's slew and load. 8% still catches a factor of 2.
+    table, loop = liberty_carry(limits), loop_carry(limits)
+    for edge in ("rise", "fall"):
+        assert loop[edge] == pytest.approx(table[edge], rel=0.08)
+        assert loop[edge] != pytest.approx(2 * table[edge], rel=0.08)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the GLA adder's rising and falling carry differ by 1.5%")
+def test_loop_carry_refuses_swapped_edges(limits):
+    table, loop = liberty_carry(limits), loop_carry(limits)
+    assert not all(loop[edge] == pytest.approx(table[other], rel=0.08)
+                   for edge, other in (("rise", "fall"), ("fall", "rise")))

@@ -1,6 +1,5 @@
 import csv
 import io
-import itertools
 import json
 import os
 import shutil
@@ -240,9 +239,10 @@ def sized(schematic, design):
 
 
 def render_cdl(schematic, title):
+    cell = cells.get(CELL)
+    kinds = {port: "I" if port in cell.inputs else "O" if port in cell.outputs else "B" for port in schematic.ports}
     lines = [f"* {title}", f".SUBCKT {schematic.name} {' '.join(schematic.ports)}",
-             f"*.PININFO " + " ".join(f"{p}:{'I' if p in cells.get(CELL).inputs else 'O' if p in cells.get(CELL).outputs else 'B'}"
-                                      for p in schematic.ports)]
+             "*.PININFO " + " ".join(f"{port}:{kind}" for port, kind in kinds.items())]
     lines += [f"{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} w={d.w_nm / 1000:.2f}u l={d.l_nm / 1000:.2f}u"
               for d in schematic.devices.values()]
     lines += [".ENDS", ""]
@@ -417,33 +417,26 @@ class Screen:
 
 
 def neighbours(stage, factor):
-    found = []
-    for which in ("inputs", "feedback"):
-        item = getattr(stage, which)
-        for size, least, greatest in (("wn", screen.LEAST_WIDTH, screen.GREATEST_WIDTH),
-                                      ("ln", screen.LEAST_LENGTH, screen.GREATEST_LENGTH),
-                                      ("wp", screen.LEAST_WIDTH, screen.GREATEST_WIDTH),
-                                      ("lp", screen.LEAST_LENGTH, screen.GREATEST_LENGTH)):
-            for move in (factor, 1 / factor):
-                value = screen.snap(getattr(item, size) * move, least, greatest)
-                if value != getattr(item, size):
-                    found.append(replace(stage, **{which: replace(item, **{size: value})}))
-    return found
+    return [replace(stage, **{which: item}) for which in ("inputs", "feedback")
+            for item in single_moves(getattr(stage, which), factor)]
 
 
 BOUNDS = {"w": (screen.LEAST_WIDTH, screen.GREATEST_WIDTH), "l": (screen.LEAST_LENGTH, screen.GREATEST_LENGTH)}
 
 
-def inverter_neighbours(item, factor):
+def single_moves(item, factor):
+    """item with each of its four sizes moved up and down by factor, where the range allows."""
     found = []
-    for size, least, greatest in (("wn", screen.LEAST_WIDTH, screen.GREATEST_WIDTH),
-                                  ("ln", screen.LEAST_LENGTH, screen.GREATEST_LENGTH),
-                                  ("wp", screen.LEAST_WIDTH, screen.GREATEST_WIDTH),
-                                  ("lp", screen.LEAST_LENGTH, screen.GREATEST_LENGTH)):
+    for size in ("wn", "ln", "wp", "lp"):
         for move in (factor, 1 / factor):
-            value = screen.snap(getattr(item, size) * move, least, greatest)
+            value = screen.snap(getattr(item, size) * move, *BOUNDS[size[0]])
             if value != getattr(item, size):
                 found.append(replace(item, **{size: value}))
+    return found
+
+
+def inverter_neighbours(item, factor):
+    found = single_moves(item, factor)
 
     # the area of one device or of both at a fixed width over length, which narrows the spread under mismatch
     for sizes in (("wn", "ln"), ("wp", "lp"), ("wn", "ln", "wp", "lp")):
