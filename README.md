@@ -19,7 +19,7 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell | function | state |
 |---|---|---|
-| um_fa_gla_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; the gla_levels bench finds every gla_ row met at tt, ss and in mismatch at 25 C, and the margin and output-error rows missed at -40 C and 125 C, where the cell is not sized yet; drawn clean at twelve further sizes over the sizing loop's range (`make drc-cases`) |
+| um_fa_gla_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; sized by its sizing loop on extracted netlists (`make size`, doc/gla_sizing.rst), in 50 sites; the gla_levels bench finds every binding gla_ row met at tt and ss, at -40 C and 125 C, with the supply 5% low and high, and in mismatch; drawn clean at twelve further sizes over the sizing loop's range (`make drc-cases`) |
 | um_fa_mirror_1 | S = A ^ B ^ CI, CO = maj(A, B, CI), the static 28-transistor mirror adder, sized for its carry | drawn in 17 sites, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; drawn clean at five further sizes of its width search (`make drc-cases`) |
 | um_maj3_gla_1 | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; the maj3_levels bench finds every maj3_gla_ row met |
 
