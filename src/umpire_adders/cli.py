@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, sizing, template, verilog
+from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, screen, sizing, template, verilog
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -15,7 +15,7 @@ class ToolError(Exception):
 
 
 ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError,
-          liberty.LibertyError, sizing.SizingError, ToolError, *characterise.ERRORS)
+          liberty.LibertyError, screen.ScreenError, sizing.SizingError, ToolError, *characterise.ERRORS)
 TYPICAL = "tt"
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .benches import levels
 from .spice import SpiceError
 
 # sizes in nm
@@ -119,12 +120,9 @@ def stage_deck(point, items, seed=None):
 
 def number(text, what):
     try:
-        value = float(text)
-    except ValueError:
-        raise ScreenError(f"cannot read {what} from {text!r}") from None
-    if not math.isfinite(value):
-        raise ScreenError(f"{what} is {text}")
-    return value
+        return levels.number(text, what)
+    except levels.BenchError as error:
+        raise ScreenError(str(error)) from None
 
 
 def read_stages(output, size):

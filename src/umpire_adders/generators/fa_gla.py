@@ -260,18 +260,25 @@ def draw(schematic, table=None, template=None):
     return canvas
 
 
-def draw_sum(stack):
-    canvas, r, x = stack.c, stack.c.r, stack.x
-
-    # sum gate: SP1 joins the two PMOS pairs above, SN runs from the NMOS drain to the PMOS drain
+def join_sn_sp1(stack, y_sn, y_sp1):
+    """SN from the NMOS drain to the PMOS drain of the sum gate at y_sn, and SP1 over both PMOS pairs at y_sp1."""
+    canvas, x = stack.c, stack.x
     s0, s4, s6 = stack["s0"], stack["s4"], stack["s6"]
-    y_sn, y_f, y_sp1 = committed_levels(stack)
     canvas.vwire(x[s4], stack.strip(s4, "n").y0, y_sn)
     canvas.hwire(y_sn, x[s4], x[s6])
     canvas.vwire(x[s6], y_sn, stack.strip(s6, "p").y1)
     for column in (s0, s4):
         canvas.vwire(x[column], y_sp1, stack.strip(column, "p").y1)
     canvas.hwire(y_sp1, x[s0], x[s4])
+
+
+def draw_sum(stack):
+    canvas, r, x = stack.c, stack.c.r, stack.x
+
+    # sum gate: SP1 joins the two PMOS pairs above, SN runs from the NMOS drain to the PMOS drain
+    s4 = stack["s4"]
+    y_sn, y_f, y_sp1 = committed_levels(stack)
+    join_sn_sp1(stack, y_sn, y_sp1)
     if stack.strip(stack["s2"], "p").y0 - r("metal1_space") < y_sp1 + r("metal1_width") // 2:
         raise LayoutError(f"{canvas.name}: SP1 runs into the VDD contact of the sum gate")
 
@@ -300,7 +307,6 @@ def draw_spread_sum(stack):
     height = r("via1_size") + 2 * r("via1_metal1_enclosure")
     width = canvas.pad_width_for_area(height)
     half = r("metal2_width") // 2
-    s0, s4, s6 = stack["s0"], stack["s4"], stack["s6"]
 
     # D and F on Metal2, each from its own column to a pad over its gate
     for gate, source, y in (("sd", "d_out", tracks[-2]), ("sf", "f_out", tracks[0])):
@@ -313,9 +319,4 @@ def draw_spread_sum(stack):
         canvas.m2(x[index] - half, y + (half if y > y_pad else -half), x[index] - half + r("metal2_width"), y_pad)
 
     # SN under the pads and SP1 over them
-    canvas.vwire(x[s4], stack.strip(s4, "n").y0, y_sn)
-    canvas.hwire(y_sn, x[s4], x[s6])
-    canvas.vwire(x[s6], y_sn, stack.strip(s6, "p").y1)
-    for column in (s0, s4):
-        canvas.vwire(x[column], y_sp1, stack.strip(column, "p").y1)
-    canvas.hwire(y_sp1, x[s0], x[s4])
+    join_sn_sp1(stack, y_sn, y_sp1)
