@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain size drc-cases test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain size-chain-hampel size drc-cases test test-rules pytest signoff clean
 
 all: views extract characterise tour
 
@@ -58,7 +58,7 @@ tour: gds
 $(TOUR): $(wildcard build/gds/*.gds views/lef/*.lef views/lib/*.lib blocks/tour.v blocks/tour/*)
 	$(TOOL) tour
 
-# CHAINS picks the tour block's chains (adder, mirror), every one when unset.
+# CHAINS picks the tour block's chains (adder, mirror, hampel), every one when unset.
 tour-carry: tour
 	openroad -no_init -no_splash -exit blocks/tour_carry.tcl
 
@@ -70,6 +70,10 @@ fa-area:
 # leaves the schematic as it is.
 size-chain: install
 	$(TOOL) size-chain um_fa_mirror_1 --start cells/um_fa_mirror_1.start.cdl
+
+# The same search for the Hampel adder, which writes cells/um_fa_hampel_1.sizing.csv.
+size-chain-hampel: install
+	$(TOOL) size-chain um_fa_hampel_1 --start cells/um_fa_hampel_1.start.cdl
 
 # The sizing loop of the adder's ganged stage and decoders on extracted netlists, from the first guess in
 # cells/um_fa_gla_1.start.cdl. It writes runs/gla_sizing.csv and leaves the schematic as it is; SIZE_FLAGS=--write

@@ -7,7 +7,9 @@ module tour (
   output reg        carry_out,
   output reg        carry_out_fa,
   output reg  [3:0] sum_mirror,
-  output reg        carry_out_mirror
+  output reg        carry_out_mirror,
+  output reg  [3:0] sum_hampel,
+  output reg        carry_out_hampel
 );
 
   reg  [3:0] a_q;
@@ -18,6 +20,8 @@ module tour (
   wire [3:0] sum_fa;
   wire [4:0] carry_mirror;
   wire [3:0] sum_mirror_next;
+  wire [4:0] carry_hampel;
+  wire [3:0] sum_hampel_next;
 
   // input registers
   always @(posedge clk) begin
@@ -50,6 +54,14 @@ module tour (
   um_fa_mirror_1 mirror2 (.A(a_q[2]), .B(b_q[2]), .CI(carry_mirror[2]), .S(sum_mirror_next[2]), .CO(carry_mirror[3]));
   um_fa_mirror_1 mirror3 (.A(a_q[3]), .B(b_q[3]), .CI(carry_mirror[3]), .S(sum_mirror_next[3]), .CO(carry_mirror[4]));
 
+  // Hampel full-adder chain
+  assign carry_hampel[0] = carry_in_q;
+
+  um_fa_hampel_1 hampel0 (.A(a_q[0]), .B(b_q[0]), .CI(carry_hampel[0]), .S(sum_hampel_next[0]), .CO(carry_hampel[1]));
+  um_fa_hampel_1 hampel1 (.A(a_q[1]), .B(b_q[1]), .CI(carry_hampel[1]), .S(sum_hampel_next[1]), .CO(carry_hampel[2]));
+  um_fa_hampel_1 hampel2 (.A(a_q[2]), .B(b_q[2]), .CI(carry_hampel[2]), .S(sum_hampel_next[2]), .CO(carry_hampel[3]));
+  um_fa_hampel_1 hampel3 (.A(a_q[3]), .B(b_q[3]), .CI(carry_hampel[3]), .S(sum_hampel_next[3]), .CO(carry_hampel[4]));
+
   // output registers
   always @(posedge clk) begin
     sum              <= sum_fa;
@@ -57,6 +69,8 @@ module tour (
     carry_out_fa     <= carry_fa[4];
     sum_mirror       <= sum_mirror_next;
     carry_out_mirror <= carry_mirror[4];
+    sum_hampel       <= sum_hampel_next;
+    carry_out_hampel <= carry_hampel[4];
   end
 
 endmodule

@@ -12,7 +12,7 @@ set sdc $results/6_final.sdc
 set spef $results/6_final.spef
 
 # chains of the tour block, by instance prefix
-set masters {adder um_fa_gla_1 mirror um_fa_mirror_1}
+set masters {adder um_fa_gla_1 mirror um_fa_mirror_1 hampel um_fa_hampel_1}
 set bits 4
 if {[info exists ::env(CHAINS)] && [string trim $::env(CHAINS)] ne ""} {
   set chains $::env(CHAINS)

@@ -24,6 +24,12 @@ The library holds full adders and a majority gate for the CoreSite rows of sg13g
      - um_fa_mirror
      - 17
      - 30.8448
+   * - um_fa_hampel_1
+     - S = A ^ B ^ CI, CO = maj(A, B, CI), static complementary adder
+     - 28
+     - um_fa_hampel
+     - 19
+     - 34.4736
    * - um_maj3_gla_1
      - X = maj(A, B, C), from a quaternary ganged node
      - 14
@@ -50,11 +56,14 @@ A full adder of the library is compared with the bit that Yosys builds from sg13
    * - um_fa_mirror_1
      - one library cell
      - 0.586
+   * - um_fa_hampel_1
+     - one library cell
+     - 0.655
    * - sg13g2_stdcell bit
      - one sg13g2_a21oi_1, two sg13g2_nor2_1 and two sg13g2_xnor2_1, together 29 sites and 52.6176 um²
      - 1
 
-Running ``extract_fa`` before ``abc``, as the platform does when it maps adders to a library, gives the same five cells. um_fa_gla_1, at the sizes of its sizing loop (doc "Sizing of the GLA adder"), is therefore 21 sites wider than the bit that the flow builds without it, and um_fa_mirror_1 twelve sites narrower. At its first sizes, which decoded only at 25 C and at ss 125 C, um_fa_gla_1 was 31 sites wide (1.069 of the bit).
+Running ``extract_fa`` before ``abc``, as the platform does when it maps adders to a library, gives the same five cells. um_fa_gla_1, at the sizes of its sizing loop (doc "Sizing of the GLA adder"), is therefore 21 sites wider than the bit that the flow builds without it, um_fa_mirror_1 twelve sites narrower and um_fa_hampel_1 ten sites narrower. At its first sizes, which decoded only at 25 C and at ss 125 C, um_fa_gla_1 was 31 sites wide (1.069 of the bit).
 
 The sg13g2_stdcell figures come from ``make fa-area`` on the tree of commit 10bc84e, which ran Yosys 0.69 against revision 0.1.4 of the kit's typical sg13g2_stdcell Liberty (1.20 V, 25 C). An earlier run of the same script with its Liberty path pointed at revision 0.1.3, which the platform carries, gave the same cells with and without ``extract_fa``.
 
@@ -123,6 +132,8 @@ Each gate contact is placed by the stack at the shift nearest its gate that keep
 
 Below 0.30 um in the sum gate and the parallel devices, the cell grows past 17 sites or the B pin finds no place. The search held every point to this range by drawing it, and a point outside it was recorded as refused. The generator was also drawn at the three nearest rivals of the chosen point and at the widest and narrowest corners of its range, which ``tests/cases/drc/sizes.toml`` lists. ``make drc-cases`` draws these cases under their own names and checks them with ``signoff run signoff/cases.toml --only drc``. The five cases passed the kit's DRC, and their LVS (``--only lvs``, which CI does not run) also passed, before the widths were fixed.
 
+A random draw of twelve mutants of the committed schematic (seed 1224) drew three sizes inside this range with DRC errors: MPSCN or MPSCI1 alone 0.62 um wide, and MNCA1 alone 0.26 um long. Each grew the cell by a site, which brought the S pin closer to its column than M1.b allows, and MPSCI1 also left less than Act.c of its diffusion past its gate beside the tight column. The generator now fills a gap narrower than M1.b between an output pin and its column, and a tight column keeps the wider device's 0.23 um of diffusion where its two gates differ in width, as a bare column already did. Both repairs leave every committed cell and every earlier size case unchanged, byte for byte. The three sizes are cases of ``make drc-cases`` and pass the kit's DRC and LVS.
+
 Carry delay after extraction
 ----------------------------
 
@@ -145,6 +156,165 @@ The same chain, run on the extracted netlist at tt, is compared with the typical
      - 113.2
 
 The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` would refuse a table with its rise and fall exchanged, but the rising and falling carry of each adder differ by only 1% (678 ps and 671 ps a bit for um_fa_gla_1 in its typical Liberty at the sizes of the sizing loop), so it passes the exchanged table for both. Both cases are listed misses in the pending list of sign-off, and no cell now guards the edges of this check. The GLA chain runs 8 ns in each direction, against 4 ns for the mirror adder, because a GLA bit takes about 0.7 ns. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
+
+Hampel adder
+------------
+
+um_fa_hampel_1 is the 28-transistor complementary adder that Schultz and Smith compare with their ganged-logic adder. The schematic figure of the paper is not in its text copy, so the topology follows the paper's description (a carry gate, a sum gate that reuses the inverted carry, and output inverters) and the standard complementary adder. The pull-downs are those of the mirror adder. Each pull-up is the series-parallel dual of its pull-down: (A + B)·(CI + A·B) from VDD to CN in the carry gate, and (A + B + CI)·(CN + A·B·CI) from VDD to SN in the sum gate, which puts up to four PMOS in series in the sum gate against three in the mirror adder. Two inverters with the sizes of sg13g2_inv_1 give CO and S. ``tests/test_topology.py`` reduces each gate's networks of the schematic to series-parallel form and holds every pull-up of um_fa_hampel_1 to the dual of its pull-down. A Hampel schematic whose carry pull-up is the mirror adder's copy fails it, and the mirror adder's own pull-ups come out as copies.
+
+.. list-table:: Devices of um_fa_hampel_1
+   :header-rows: 1
+
+   * - devices
+     - function
+     - NMOS width (um)
+     - PMOS width (um)
+   * - MNCCI, MPCCI
+     - carry gate, CI
+     - 0.60
+     - 1.20
+   * - MNCA2, MNCB2, MPCA2, MPCB2
+     - carry gate, A and B in parallel
+     - 0.60
+     - 1.02
+   * - MNCA1, MNCB1, MPCA1, MPCB1
+     - carry gate, A and B in series
+     - 0.30
+     - 0.31
+   * - MNS*, MPS* except MNS and MPS
+     - sum gate
+     - 0.30
+     - 0.31
+   * - MNCO, MPCO and MNS, MPS
+     - output inverters for CO and S
+     - 0.74
+     - 1.12
+
+Every channel is 0.13 um long. The widths were found by ``make size-chain-hampel``, the mirror adder's search on the same eight-bit chain from the same first guess (``cells/um_fa_hampel_1.start.cdl``), with every point drawn by the cell's own generator in at most 19 sites. The carry path in the propagating state is the same in both adders (CI in series with the parallel A and B devices, in each row), so the first guess took 113.6 ps rising and 148.1 ps falling, as the mirror adder's did. The search tried 202 points, of which the generator refused 86, and the chosen point takes 103.7 ps rising and 104.1 ps falling, against 100.0 ps and 100.3 ps for the mirror adder. Its three nearest rivals lie within 1.1 ps of it. The table of every point is ``cells/um_fa_hampel_1.sizing.csv``, which ``make size-chain-hampel`` wrote on the tree of this cell's first commit, and a second run with the same generator and first guess gave the same table.
+
+The series A·B devices stopped at 0.30 um, not at the least Activ width as in the mirror adder, because narrower ones leave the B pin with no grid column on its track.
+
+Hampel layout
+~~~~~~~~~~~~~
+
+The generator draws the mirror adder's columns and tracks, in the same order, with the same inputs, pins, CN track and join levels, from the same routines. Two things differ. The dual pull-ups share their nodes in other places than the pull-downs, so the carry gate's PMOS row starts on PC2 where the mirror adder's starts on VDD, and the sum gate's ends on PS3. The PMOS join level therefore passes the CN and SN columns, and CN and SN rise on Metal2 all the way to a Via1 landing on their PMOS contact, whose Metal1 is grown to meet M1.d. The carry inverter and the sum inverter can no longer share diffusion with the gate beside them, so the cell has three islands of diffusion where the mirror adder has two, and it is two sites wider, 19 sites (34.4736 um²).
+
+.. list-table:: Range of the Hampel adder's generator
+   :header-rows: 1
+
+   * - devices
+     - widest drawn (um)
+     - limited by
+   * - NMOS whose gate is A
+     - 0.61
+     - the contact on the A track
+   * - PMOS whose gate is B
+     - 1.03
+     - the contact on the B track
+   * - PMOS of the sum gate
+     - 0.67
+     - the contact of MPSCN on the CN track
+   * - MNCCI and MPCCI
+     - 0.96 and 1.24, the rows
+     - nothing else
+
+Below 0.30 um in the carry gate's parallel and series devices the B pin finds no grid column on its track, and below 0.30 um in the sum gate the cell grows to 20 sites. The search held every point to this range and to 19 sites by drawing it. The three nearest rivals of the chosen point, the widest and the narrowest corners of the range are cases of ``make drc-cases``, and all five pass the kit's DRC and LVS. Two random draws of 24 single-device mutants of the committed schematic (seeds 1225 and 1226, widths anywhere in the row and lengths from 0.13 um to 0.50 um) were drawn and checked with signoff's drc and lvs. The generator refused three of the second draw with an error naming the device, and drew the other 45. Before the two repairs of the mirror adder's section above, ten of the first draw's 24 failed DRC (nine with the M1.b notch at the S pin of a 20-site cell, one with Act.c beside the tight column). After them all 45 passed DRC and LVS. One of each kind is a case of ``make drc-cases``. The draws themselves were run from a script that is not committed.
+
+um_fa_hampel_1 abuts every cell of the library in every pair and flip in the abutment check of sign-off, and its four-bit chain in the tour block routes clean.
+
+Carry delay after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: CI to CO delay a bit of um_fa_hampel_1 at tt
+   :header-rows: 1
+
+   * - source
+     - rising carry (ps)
+     - falling carry (ps)
+   * - eight-bit chain of the schematic
+     - 103.7
+     - 104.1
+   * - eight-bit chain of the extracted netlist
+     - 123.5
+     - 121.8
+   * - typical Liberty at the chain's slew (43.1 ps rising, 40.1 ps falling) and one CI pin (6.36 fF rising, 6.42 fF falling)
+     - 116.3
+     - 117.1
+
+The extracted Hampel adder carries 4% to 5% slower than the extracted mirror adder. ``test_extracted_chain_agrees_with_the_typical_liberty`` holds its chain to its table within 8%, and, as for the other two adders, the check of swapped edges cannot tell its rise from its fall, which differ by 0.6% in the table (a listed miss). The figures come from ``umpire-adders size-chain um_fa_hampel_1 --netlist build/extracted/um_fa_hampel_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` and ``--netlist cells/um_fa_hampel_1.cdl`` on the tree of this cell's first commit.
+
+Input capacitance
+-----------------
+
+The paper reports that each input of the ganged-logic adder drives only one inverter, so that its input capacitance is much lower than the Hampel adder's, a six-fold reduction in its process. The committed typical Liberty gives the figures below, the largest over side states of the charge that the input draws over its swing. ``umpire-adders input-caps`` prints them with their ratios to um_fa_hampel_1, from ``views/lib/umpire_adders_tt_1p20V_25C.lib`` of this cell's first commit.
+
+.. list-table:: Input capacitance at tt
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - rise (fF)
+     - fall (fF)
+     - rise against um_fa_hampel_1
+     - fall against um_fa_hampel_1
+   * - um_fa_gla_1
+     - A
+     - 3.856
+     - 3.853
+     - 0.487
+     - 0.500
+   * - um_fa_gla_1
+     - B
+     - 3.993
+     - 3.990
+     - 0.488
+     - 0.487
+   * - um_fa_gla_1
+     - CI
+     - 3.957
+     - 3.954
+     - 0.623
+     - 0.616
+   * - um_fa_mirror_1
+     - A
+     - 7.631
+     - 7.426
+     - 0.963
+     - 0.964
+   * - um_fa_mirror_1
+     - B
+     - 7.726
+     - 7.735
+     - 0.944
+     - 0.944
+   * - um_fa_mirror_1
+     - CI
+     - 6.376
+     - 6.444
+     - 1.003
+     - 1.003
+   * - um_fa_hampel_1
+     - A
+     - 7.923
+     - 7.703
+     - 1
+     - 1
+   * - um_fa_hampel_1
+     - B
+     - 8.188
+     - 8.198
+     - 1
+     - 1
+   * - um_fa_hampel_1
+     - CI
+     - 6.355
+     - 6.422
+     - 1
+     - 1
+
+At 1.2 V the ganged-logic adder loads a driver about half as much as the Hampel adder on A and B, and 0.62 times as much on CI, a reduction of 1.6 to 2.1 times, not six. Each input still drives one inverter, but the sizing loop made INV_a, INV_b and INV_c long-channel devices to hold the levels of Q from -40 C to 125 C (the document "Sizing of the GLA adder"), and their gates carry the charge. The mirror and Hampel adders have the same pull-downs and widths within a few percent on the carry path, so their pins differ by at most 6%.
+
+The ratio on CI was measured a second time by a method the characteriser does not use. ``capacitance.slow_ramp`` raises CI over 10 ns and lowers it again on the extracted netlist in each of the four side states of A and B, lets ngspice integrate the current of CI's source over each edge with its own ``.meas tran ... INTEG``, and takes the largest charge over side states divided by the supply. It gave 3.955 fF rising and 3.954 fF falling for um_fa_gla_1 and 6.333 fF and 6.335 fF for um_fa_hampel_1, a ratio of 0.625 rising and 0.624 falling against 0.623 and 0.616 from the Liberty. ``tests/test_capacitance.py`` holds each cell's CI and the GLA adder's ratio to the mirror and Hampel adders within 10% of the Liberty, which catches a factor of 2. Both methods measure the same charge on the same netlist and models, so the comparison checks the characteriser's windows, signs and units, not the extraction.
 
 GLA adder layout
 ----------------

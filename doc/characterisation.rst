@@ -41,6 +41,8 @@ One ngspice process sweeps the 49 grid points of one arc. Each transient raises 
 
 The hold and the time step follow the slew and the expected delay. Before the sweep, each arc is run once at the smallest slew with the largest load, with a 40 ns hold, and once with the least load, with a hold taken from the first run. At each grid point the hold is the input ramp plus three times the longest delay plus slew of the two runs, taken linearly between the two loads. The largest time step is an eighth of the fastest output slew at that load, and no less than 1 ps. Holds are whole picoseconds, because a breakpoint that falls between two picoseconds once stopped a run at ss with a time step too small.
 
+ngspice 45 can also report a time step too small after it has accepted a transient's stop time, with a step of about 1e-23 s, and then aborts a transient whose waves are complete. It does so when the stop time falls on the steps that ngspice takes after the input's last breakpoint, which it did in one of the 49 transients of um_fa_hampel_1's A arc with B high and CI low at ss. The same transient ran clean with its stop time half a step later, and failed again with it one, two or three whole steps later. When every such report of a sweep falls on the stop time of one of its transients, the sweep is run once more with those transients carried half a time step past their stop time, and their windows and measurements still end at the stop time. A report at any other time, or a second failure, stops the run with the error. The first run's time is not counted in the core-seconds that the characteriser prints.
+
 Each process runs on one thread in its own folder under ``build/char/CORNER/CELL``, and a pool runs at most as many processes as the machine gives the job cores. The ngspice init file is the kit's, with ``set num_threads=1`` added, because ngspice otherwise starts a second solver thread.
 
 Energy, capacitance and leakage

@@ -24,7 +24,7 @@ Findings
      - Cells without a cell_footprint are equivalent, so the resizer can swap a GLA adder for a mirror adder or drop a library cell from the tour block.
      - major
      - A footprint for each topology, one mapping loaded in each study run with the rest dont-use, and dont_touch on the tour block's library cells.
-     - The tour block marks its library cells dont_touch (``blocks/tour/dont_touch.tcl``) and the routed check finds every row cell in it, the chain of four um_fa_mirror_1 cells beside the chain of four um_fa_gla_1 cells among them. Each cell's Liberty carries the footprint that ``src/umpire_adders/cells.py`` gives its topology, and ``test_committed_library_has_every_cell_with_its_own_footprint`` in ``tests/test_liberty.py`` holds the committed libraries to one footprint a cell while each topology has one drive. The resizer can therefore not turn the GLA chain into mirror adders, now that both adders are in the library. The shared footprint of um_fa_gla_1 and um_fa_gla_2 comes with the second drive, and the master count with the block study.
+     - The tour block marks its library cells dont_touch (``blocks/tour/dont_touch.tcl``) and the routed check finds every row cell in it, the chains of four um_fa_mirror_1 and four um_fa_hampel_1 cells beside the chain of four um_fa_gla_1 cells among them. Each cell's Liberty carries the footprint that ``src/umpire_adders/cells.py`` gives its topology, and ``test_committed_library_has_every_cell_with_its_own_footprint`` in ``tests/test_liberty.py`` holds the committed libraries to one footprint a cell while each topology has one drive. The resizer can therefore not turn the GLA chain into mirror or Hampel adders, now that all three adders are in the library. The shared footprint of um_fa_gla_1 and um_fa_gla_2 comes with the second drive, and the master count with the block study.
    * - R3
      - Routing the study in CI takes 117 to 152 minutes on two cores.
      - blocker
@@ -89,7 +89,7 @@ Findings
      - A footprint for each cell keeps the double-drive adders out of use.
      - minor
      - One footprint for each topology, shared by its drives, and every drive loaded in its topology's study run.
-     - ``cells.py`` names each footprint after its topology (um_maj3_gla for um_maj3_gla_1, um_fa_gla for um_fa_gla_1, um_fa_mirror for um_fa_mirror_1). ``test_adder_footprint_names_its_topology_and_no_drive`` in ``tests/test_liberty.py`` holds um_fa_gla_1 to um_fa_gla and um_fa_mirror_1 to um_fa_mirror in both committed libraries, and finds no other topology using either. The footprints of um_fa_gla_1 and um_fa_gla_2, and of um_fa_mirror_1 and um_fa_mirror_2, are compared when the second drives exist.
+     - ``cells.py`` names each footprint after its topology (um_maj3_gla for um_maj3_gla_1, um_fa_gla for um_fa_gla_1, um_fa_mirror for um_fa_mirror_1, um_fa_hampel for um_fa_hampel_1). ``test_adder_footprint_names_its_topology_and_no_drive`` in ``tests/test_liberty.py`` holds um_fa_gla_1 to um_fa_gla, um_fa_mirror_1 to um_fa_mirror and um_fa_hampel_1 to um_fa_hampel in both committed libraries, and finds no other topology using any of them. The footprints of um_fa_gla_1 and um_fa_gla_2, and of um_fa_mirror_1 and um_fa_mirror_2, are compared when the second drives exist.
    * - R16
      - Static current is judged at tt and ss only, while ff draws more.
      - minor

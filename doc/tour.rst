@@ -1,7 +1,7 @@
 Tour block
 ==========
 
-The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It registers two 4-bit operands and a carry in, and adds them three times: in a chain of four um_fa_gla_1 cells, which gives the registered sum and carry_out_fa, in a chain of four um_fa_mirror_1 cells, which gives sum_mirror and carry_out_mirror, and in a carry chain of four um_maj3_gla_1 cells, which gives carry_out. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
+The tour block (``blocks/tour.v``) instantiates every row cell of the library at least once and is the block that the routed check of sign-off judges. It registers two 4-bit operands and a carry in, and adds them four times: in a chain of four um_fa_gla_1 cells, which gives the registered sum and carry_out_fa, in a chain of four um_fa_mirror_1 cells, which gives sum_mirror and carry_out_mirror, in a chain of four um_fa_hampel_1 cells, which gives sum_hampel and carry_out_hampel, and in a carry chain of four um_maj3_gla_1 cells, which gives carry_out. ``bash blocks/tour/run.sh`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform through ``finish`` and copies ``6_final.odb`` and ``6_final.gds`` to ``build/tour/``.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route that ``make tour`` made with um_fa_gla_1 at the sizes of its sizing loop (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``, tree of commit 36244c4), the longest path runs from the register of b[0] through the carry of three um_fa_gla_1 cells, 0.68 ns each, and the sum of the fourth to the register of sum[3]. It arrives at 3.42 ns and meets the 5 ns clock with 1.64 ns of slack.
+In the route that ``make tour`` made with um_fa_hampel_1 added (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``, tree of the Hampel adder's first commit), the longest path runs from the register of b[0] through the carry of three um_fa_gla_1 cells, 0.68 ns each, and the sum of the fourth to the register of sum[3]. It arrives at 3.45 ns and meets the 5 ns clock with 1.62 ns of slack.
 
 Carry delay a bit
 -----------------
@@ -43,15 +43,19 @@ Carry delay a bit
      - falling carry (ps)
      - mean (ps)
    * - um_fa_gla_1
-     - 681.6
-     - 674.8
-     - 678.2
+     - 680.5
+     - 673.8
+     - 677.2
    * - um_fa_mirror_1
-     - 130.4
-     - 140.9
-     - 135.7
+     - 127.1
+     - 138.0
+     - 132.6
+   * - um_fa_hampel_1
+     - 130.1
+     - 139.4
+     - 134.7
 
-The mirror adder carries 5.0 times faster than the ganged-logic adder. Before the sizing loop, um_fa_gla_1 took 346.3 ps a bit here (365.5 ps rising and 327.1 ps falling) and the mirror adder 133.5 ps, but that adder decoded only at 25 C and at ss 125 C. OpenSTA runs with no case analysis, so it takes the slowest of the CI to CO arcs over every side state at each edge, which makes these figures larger than the delay of one side state. The delay from one CO to the next, which adds the wire between the cells, is within 0.7 ps of these figures.
+The mirror adder carries 5.1 times faster than the ganged-logic adder, and the Hampel adder 5.0 times, 1.6% slower than the mirror adder. In the route before the Hampel chain was added (tree of commit 36244c4) the same chains took 678.2 ps and 135.7 ps, so a route moves these figures by a few picoseconds. Before the sizing loop, um_fa_gla_1 took 346.3 ps a bit here (365.5 ps rising and 327.1 ps falling) and the mirror adder 133.5 ps, but that adder decoded only at 25 C and at ss 125 C. OpenSTA runs with no case analysis, so it takes the slowest of the CI to CO arcs over every side state at each edge, which makes these figures larger than the delay of one side state. The delay from one CO to the next, which adds the wire between the cells, is within 0.7 ps of these figures.
 
 Limits of the present block
 ---------------------------

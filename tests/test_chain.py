@@ -334,9 +334,9 @@ def _agree(result, rise, fall):
             and result.fall_delay == pytest.approx(fall, rel=TOLERANCE))
 
 
-@pytest.mark.parametrize("cell", ["um_fa_gla_1", "um_fa_mirror_1"])
+@pytest.mark.parametrize("cell", ["um_fa_gla_1", "um_fa_mirror_1", "um_fa_hampel_1"])
 def test_extracted_chain_agrees_with_the_typical_liberty(cell, extracted):
-    # The two methods differ by up to 6% on the mirror adder, because the chain's input is the
+    # The two methods differ by up to 6% on the static adders, because the chain's input is the
     # previous bit's output rather than a ramp. 8% still catches a factor of 2.
     result, table = extracted(cell)
     assert _agree(result, table.rise, table.fall)
@@ -348,6 +348,8 @@ def test_extracted_chain_agrees_with_the_typical_liberty(cell, extracted):
         strict=True, reason="listed miss: the GLA adder's rise and fall differ by 1% at its sizes of the sizing loop")),
     pytest.param("um_fa_mirror_1", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the mirror adder's rise and fall differ by 1%")),
+    pytest.param("um_fa_hampel_1", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the Hampel adder's rise and fall differ by 1%")),
 ])
 def test_extracted_chain_refuses_swapped_edges(cell, extracted):
     result, table = extracted(cell)

@@ -6,6 +6,7 @@ import pytest
 from umpire_adders import characterise, cells, cli, spice
 from umpire_adders.characterise import Arc, CharacteriseError, Estimate, Point
 from umpire_adders.measure import MeasureError
+from umpire_adders.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "extracted" / "um_maj3_gla_1.spice"
@@ -107,6 +108,46 @@ def test_run_that_stops_early_fails(tmp_path):
     _write_point(tmp_path / point.name, [(0.0, [0.0, 0.0, 0.0, 0.0]), (1e-9, [0.0, 0.0, 0.0, 0.0])])
     with pytest.raises(MeasureError, match="the run stops at"):
         characterise.measure_point(_job(tmp_path, arc, point), point, tmp_path)
+
+
+def _aborted_job(tmp_path, time):
+    arc = next(arc for arc in characterise.arcs(MAJ3) if arc.moves)
+    points = [Point(0.0186, 0.001, 1.985, 0.0048, "point_0_0.txt"), Point(0.174, 0.001, 2.244, 0.0048, "point_2_0.txt")]
+    deck = characterise.transient_deck(MAJ3, characterise.corner("ss"), NETLIST, MAJ3.ports, arc, points)
+    (tmp_path / "ngspice.log").write_text(
+        f"Reference value :  7.47600e-10doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 6e-24:"
+        ' trouble with node "vci#branch"\n\ntran simulation(s) aborted\n')
+    job = characterise.Job(MAJ3, characterise.corner("ss"), tmp_path, deck, arc, tuple(points))
+    return job, SpiceError(f"{tmp_path / 'ngspice.log'}: timestep too small")
+
+
+def test_transient_aborted_at_its_stop_time_runs_half_a_step_past_it(tmp_path):
+    job, error = _aborted_job(tmp_path, "5.168e-09")
+    again = characterise.past_stop(job, error)
+    first, second = again.points
+    assert first == job.points[0] and second.tail == 0.0024 and second.stop == job.points[1].stop
+    assert second.windows() == job.points[1].windows()
+    assert "tran 0.0048n 5.1704n 0 0.0048n" in again.deck.splitlines()
+    assert again.deck.replace("5.1704n", "5.168n") == job.deck
+
+
+@pytest.mark.parametrize("time", ["5.16e-09", "2.5e-09", "4.132e-08"])
+def test_transient_aborted_before_or_after_any_stop_time_fails(tmp_path, time):
+    job, error = _aborted_job(tmp_path, time)
+    with pytest.raises(SpiceError) as raised:
+        characterise.past_stop(job, error)
+    assert raised.value is error
+
+
+def test_run_without_an_abort_or_without_transients_fails_as_it_did(tmp_path):
+    job, error = _aborted_job(tmp_path, "5.168e-09")
+    (tmp_path / "ngspice.log").write_text("Error: incomplete or empty netlist\n")
+    with pytest.raises(SpiceError):
+        characterise.past_stop(job, error)
+    (tmp_path / "ngspice.log").write_text("Timestep too small; time = 5.168e-09, timestep = 6e-24\n")
+    leakage = characterise.Job(MAJ3, characterise.corner("ss"), tmp_path, "", states=({"A": 0},))
+    with pytest.raises(SpiceError):
+        characterise.past_stop(leakage, error)
 
 
 def test_missing_netlist_fails(tmp_path):

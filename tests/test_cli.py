@@ -35,6 +35,9 @@ def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, com
     ("um_fa_mirror_1", "mirror_names", 2, "um_fa_mirror_1 has no device MNCCI"),
     ("um_fa_mirror_1", "mirror_nets", 7, "um_fa_mirror_1: MNCA2 joins NCX and VSS, but its columns hold ['NC2', 'VSS']"),
     ("um_fa_mirror_1", "mirror_wide", 11, "um_fa_mirror_1: MPCCI is 1300 nm wide; the row holds 1240 nm"),
+    ("um_fa_hampel_1", "hampel_names", 2, "um_fa_hampel_1 has no device MNCCI"),
+    ("um_fa_hampel_1", "hampel_nets", 12, "um_fa_hampel_1: MPCA1 joins PC1 and VDD, but its columns hold ['PC1', 'PC2']"),
+    ("um_fa_hampel_1", "hampel_wide", 11, "um_fa_hampel_1: MPCCI is 1300 nm wide; the row holds 1240 nm"),
 ])
 def test_adder_schematic_that_the_generator_cannot_draw_is_refused(monkeypatch, tmp_path, capsys, cell, case, line,
                                                                    message):

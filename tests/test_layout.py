@@ -399,7 +399,8 @@ def test_riser_lands_each_height_with_its_endcaps_across():
     assert (1900, 900, 2100, 2800) in boxes("Metal2")
 
 
-def test_mirror_adder_fits_its_seventeen_sites():
-    cell = cells.get("um_fa_mirror_1")
+@pytest.mark.parametrize("name, sites", [("um_fa_mirror_1", 17), ("um_fa_hampel_1", 19)])
+def test_static_adder_fits_its_sites(name, sites):
+    cell = cells.get(name)
     canvas = generators.get(cell.name)(cdl.load(cell.schematic))
-    assert canvas.width <= 17 * canvas.t.site
+    assert canvas.width <= sites * canvas.t.site

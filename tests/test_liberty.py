@@ -106,7 +106,8 @@ def test_committed_library_has_every_cell_with_its_own_footprint(corner):
         assert len(group.find("leakage_power")) == 2 ** len(cells.get(group.args[0]).inputs)
 
 
-@pytest.mark.parametrize("name, footprint", [("um_fa_gla_1", "um_fa_gla"), ("um_fa_mirror_1", "um_fa_mirror")])
+@pytest.mark.parametrize("name, footprint", [("um_fa_gla_1", "um_fa_gla"), ("um_fa_mirror_1", "um_fa_mirror"),
+                                             ("um_fa_hampel_1", "um_fa_hampel")])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_adder_footprint_names_its_topology_and_no_drive(corner, name, footprint):
     library = liberty.read(liberty.library_path(VIEWS, CORNERS[corner]))

@@ -59,6 +59,8 @@ LIBRARY = {
              "um_fa_gla", "full adder from a quaternary ganged node"),
         Cell("um_fa_mirror_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
              "um_fa_mirror", "full adder with mirrored pull-up and pull-down networks"),
+        Cell("um_fa_hampel_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
+             "um_fa_hampel", "full adder with complementary series-parallel pull-up and pull-down networks"),
         Cell("um_maj3_gla_1", ("A", "B", "C"), {"X": MAJ3}, "um_maj3_gla",
              "3-input majority from a quaternary ganged node"),
     ]

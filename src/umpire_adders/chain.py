@@ -47,7 +47,10 @@ VARIABLES = tuple(GROUPS) + tuple(SUM)
 GRID = 10
 LEAST = 150
 WIDEST = {"nmos": 960, "pmos": 1240}
-SITES = 17
+# the most sites each static adder may take: the mirror adder's area goal, and the Hampel adder's
+# first guess, whose two extra breaks cost it two sites
+SITES = {"um_fa_mirror_1": 17, "um_fa_hampel_1": 19}
+TARGETS = {"um_fa_mirror_1": "make size-chain", "um_fa_hampel_1": "make size-chain-hampel"}
 SURVEY = 31
 SEED = 1
 ROUNDS = 12
@@ -494,18 +497,21 @@ class Drawer:
     """The cell's generator with the rule table and row template, and the site count it draws a schematic in."""
 
     def __init__(self, cell):
+        self.cell = cell
         self.generate = generators.get(cell)
         self.table = rules.RuleTable.load()
         self.row = template.build(self.table)
 
     def refusal(self, schematic):
+        if self.cell not in SITES:
+            raise ChainError(f"{self.cell} has no site limit in the chain search")
         try:
             canvas = self.generate(schematic, self.table, self.row)
         except LayoutError as error:
             return 0, (str(error).splitlines() or ["LayoutError"])[0]
         sites = -(-canvas.width // self.row.site)
-        if canvas.width > SITES * self.row.site:
-            return sites, f"{sites} sites, more than {SITES}"
+        if canvas.width > SITES[self.cell] * self.row.site:
+            return sites, f"{sites} sites, more than {SITES[self.cell]}"
         return sites, ""
 
 

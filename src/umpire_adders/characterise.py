@@ -1,6 +1,8 @@
+import dataclasses
 import itertools
 import json
 import os
+import re
 import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -110,11 +112,14 @@ def netlist_ports(path, name):
 
 @dataclass(frozen=True)
 class Point:
+    """One grid point's transient; tail runs it past the end of its second window."""
+
     slew: float
     load: float
     window: float
     step: float
     name: str
+    tail: float = 0.0
 
     @property
     def ramp(self):
@@ -123,6 +128,13 @@ class Point:
     @property
     def stop(self):
         return LEAD + 2 * (self.ramp + self.window)
+
+    @property
+    def run_stop(self):
+        return self.stop + self.tail
+
+    def tran(self):
+        return f"tran {self.step:.12g}n {self.run_stop:.12g}n 0 {self.step:.12g}n"
 
     def windows(self):
         middle = LEAD + self.ramp + self.window
@@ -144,7 +156,7 @@ def transient_deck(cell, corner, netlist, ports, arc, points):
     for point in points:
         lines += [f"alterparam ramp={point.ramp:.12g}n", f"alterparam load={point.load:.12g}p",
                   f"alterparam hold={point.window:.12g}n", "reset",
-                  f"tran {point.step:.12g}n {point.stop:.12g}n 0 {point.step:.12g}n",
+                  point.tran(),
                   f"wrdata {point.name} {vectors}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -224,8 +236,8 @@ def measure_point(job, point, folder):
     supply = Wave(waves[-2].name, waves[-2].times, tuple(-v for v in waves[-2].values))
     drive = waves[-1]
     where = _where(job, point)
-    if abs(source.times[-1] - point.stop * 1e-9) > 1e-15 + 1e-6 * point.stop * 1e-9:
-        raise MeasureError(f"{where}: the run stops at {source.times[-1]:.4g} s, not at {point.stop:g} ns")
+    if abs(source.times[-1] - point.run_stop * 1e-9) > 1e-15 + 1e-6 * point.run_stop * 1e-9:
+        raise MeasureError(f"{where}: the run stops at {source.times[-1]:.4g} s, not at {point.run_stop:g} ns")
 
     result = {}
     for rising_input, (start, end) in zip((True, False), point.windows()):
@@ -251,8 +263,42 @@ def measure_point(job, point, folder):
     return result
 
 
+ABORTED = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
+
+
+def past_stop(job, error):
+    """The job with each transient that ngspice stopped at its very stop time run half a time step past it.
+
+    ngspice 45 can report a time step too small after it has accepted a transient's stop time, at
+    a time step of about 1e-23 s, when the stop time falls on the steps it takes after the input's last
+    breakpoint; a stop time half a step later falls between them. An abort at any other time raises
+    the error again.
+    """
+    log = job.folder / "ngspice.log"
+    aborted = [float(time) for time in ABORTED.findall(log.read_text())] if log.is_file() else []
+    if not job.points or not aborted:
+        raise error
+
+    def at(point, time):
+        return abs(time - point.run_stop * 1e-9) <= 1e-6 * point.run_stop * 1e-9
+
+    if not all(any(at(point, time) for point in job.points) for time in aborted):
+        raise error
+    points = tuple(dataclasses.replace(point, tail=point.step / 2) if any(at(point, time) for time in aborted) else point
+                   for point in job.points)
+    deck = job.deck
+    for old, new in zip(job.points, points):
+        if new != old:
+            deck = deck.replace(f"\n{old.tran()}\n", f"\n{new.tran()}\n")
+    return dataclasses.replace(job, deck=deck, points=points)
+
+
 def run_job(job):
-    run = spice.run(job.deck, job.folder)
+    try:
+        run = spice.run(job.deck, job.folder)
+    except SpiceError as error:
+        job = past_stop(job, error)
+        run = spice.run(job.deck, job.folder)
     if job.states:
         currents = []
         for index in range(len(job.states)):

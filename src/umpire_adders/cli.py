@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, screen, sizing, template, verilog
+from . import capacitance, cases, cdl, cells, chain, characterise, generators, layout, lef, liberty, rules, screen, sizing, template, verilog
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -15,7 +15,8 @@ class ToolError(Exception):
 
 
 ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError,
-          liberty.LibertyError, screen.ScreenError, sizing.SizingError, ToolError, *characterise.ERRORS)
+          liberty.LibertyError, screen.ScreenError, sizing.SizingError, ToolError, capacitance.CapacitanceError,
+          *characterise.ERRORS)
 TYPICAL = "tt"
 
 
@@ -132,7 +133,7 @@ def size_chain(args):
         schematic = Path(args.start or rules.ROOT / "cells" / f"{args.cell}.cdl")
         command = f"umpire-adders size-chain {args.cell}" + (f" --start {args.start}" if args.start else "")
         trials = chain.size(args.cell, schematic, folder, chain.workers(), report=report)
-        out.write_text(chain.csv_text(trials, f"{command} (make size-chain)"))
+        out.write_text(chain.csv_text(trials, f"{command} ({chain.TARGETS[args.cell]})"))
         lines = chain.summary(trials)
     except chain.ChainError as error:
         raise ToolError(str(error)) from None
@@ -190,6 +191,11 @@ def draw_cases(args):
 def views(args):
     abstract(argparse.Namespace(cells=args.cells, gds=args.gds, out=args.lef_out))
     model(argparse.Namespace(cells=args.cells, out=args.verilog_out, lib=args.lib))
+
+
+def input_caps(args):
+    for line in capacitance.table(args.lib or capacitance.typical_liberty()):
+        print(line)
 
 
 def tour(args):
@@ -267,6 +273,9 @@ def main(argv=None):
     command.add_argument("--write", action="store_true",
                          help="write the chosen sizes, or the nearest trial's, into the committed schematic")
     command.set_defaults(run=size)
+    command = commands.add_parser("input-caps", help="tabulate the adders' input capacitance against um_fa_hampel_1")
+    command.add_argument("--lib", help="the Liberty to read (default: the committed typical one)")
+    command.set_defaults(run=input_caps)
     command = commands.add_parser("tour", help="place and route the tour block with OpenROAD-flow-scripts")
     command.set_defaults(run=tour)
     command = commands.add_parser("rules", help="hold the rule table and row template to the kit")

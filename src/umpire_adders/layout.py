@@ -517,9 +517,9 @@ class Stack:
                             space = -(-r("poly_space") // 2)
                         else:
                             space = self._gate_space(gate, column, row)
-                            if row in self.slots[column].bare and device.w_nm > min(self._widths(column, row)):
-                                # the wider device's diffusion ends at the bare column above the narrower one
-                                space = max(space, r("activ_extension"))
+                        if row in self.slots[column].bare and device.w_nm > min(self._widths(column, row)):
+                            # the wider device's diffusion ends at the bare column above the narrower one
+                            space = max(space, r("activ_extension"))
                         step = max(step, space + device.l_nm // 2)
                 x[index] = x[index - 1] + step
             else:

@@ -58,42 +58,59 @@ def levels(stack):
 
 
 def draw(schematic, table=None, template=None):
-    canvas = Canvas(schematic.name, table, template)
-    stack = Stack(canvas, schematic, SLOTS, single_contact=True)
-    stack.refuse_missing()
-    t, r = canvas.t, canvas.r
-    canvas.frame(stack.right())
-    stack.draw()
-    x = stack.x
-    level = levels(stack)
-    landing = (r("via1_size") + 2 * r("via1_metal1_endcap")) // 2
-
-    def head(column, row):
-        return stack.strip(stack[column], row)
-
-    def column_x(column):
-        return x[stack[column]]
-
-    # outputs on their own columns
-    for column in ("co_out", "s_out"):
-        stack.through(stack[column])
+    canvas, stack, level = place(schematic, SLOTS, table, template)
 
     # the parallel branches' shared nodes, joined above the NMOS and below the PMOS contacts
-    for left, right in JOINS:
-        for column in (left, right):
-            canvas.vwire(column_x(column), head(column, "n").y1, level.join_n)
-            canvas.vwire(column_x(column), level.join_p, head(column, "p").y0)
-        canvas.hwire(level.join_n, column_x(left), column_x(right))
-        canvas.hwire(level.join_p, column_x(left), column_x(right))
+    for columns in JOINS:
+        join(stack, level, columns, ("n", "p"))
 
     # CN and SN rise on Metal2 over the input tracks; CN lands on its own track, the top one,
     # and reaches its PMOS contact in Metal1 from there
     for column, top in (("cn", level.cn), ("sn", level.landing_p)):
-        xc = column_x(column)
-        n, p = head(column, "n"), head(column, "p")
+        n, p = stack.strip(stack[column], "n"), stack.strip(stack[column], "p")
         canvas.m1(n.x0, n.y1, n.x1, level.landing_n)
         canvas.m1(p.x0, top, p.x1, p.y0)
-        canvas.riser(xc, (level.landing_n, top))
+        canvas.riser(stack.x[stack[column]], (level.landing_n, top))
+
+    wire(canvas, stack, level)
+    return canvas
+
+
+def place(schematic, slots, table=None, template=None):
+    """The canvas and the drawn stack of an adder with two output columns, and its wiring levels."""
+    canvas = Canvas(schematic.name, table, template)
+    stack = Stack(canvas, schematic, slots, single_contact=True)
+    stack.refuse_missing()
+    canvas.frame(stack.right())
+    stack.draw()
+    level = levels(stack)
+
+    # outputs on their own columns
+    for column in ("co_out", "s_out"):
+        stack.through(stack[column])
+    return canvas, stack, level
+
+
+def join(stack, level, columns, rows):
+    """Metal1 joining the contacts of columns in each row given, on that row's join level."""
+    heights = {"n": level.join_n, "p": level.join_p}
+    for column in columns:
+        for row in rows:
+            box = stack.strip(stack[column], row)
+            stack.c.vwire(stack.x[stack[column]], box.y1 if row == "n" else box.y0, heights[row])
+    for row in rows:
+        stack.c.hwire(heights[row], stack.x[stack[columns[0]]], stack.x[stack[columns[-1]]])
+
+
+def wire(canvas, stack, level):
+    """The gate contacts, the input and CN tracks, SN to its inverter, and the pins of an adder whose
+    inputs are INPUTS, whose sum gate takes CN at column scn and whose outputs stand at the ends."""
+    t, r = canvas.t, canvas.r
+    x = stack.x
+    landing = (r("via1_size") + 2 * r("via1_metal1_endcap")) // 2
+
+    def column_x(column):
+        return x[stack[column]]
 
     # the inverters' contacts first, since each has room on one side only
     strip = stack.strip(stack["co_out"], "n")
@@ -165,5 +182,10 @@ def draw(schematic, table=None, template=None):
         xc = column_x(column)
         px = (xc // pitch_x + side) * pitch_x
         canvas.hwire(y, xc, px)
-        canvas.pin_pad(net, px, y, width=pad_width, height=pad_height)
-    return canvas
+        pad = canvas.pin_pad(net, px, y, width=pad_width, height=pad_height)
+
+        # a pad that stands closer to its column than M1.b is filled up to it, since the gap would be a notch
+        strip = stack.strip(stack[column], "n")
+        gap = strip.x0 - pad.x1 if pad.x1 <= strip.x0 else pad.x0 - strip.x1
+        if 0 < gap < r("metal1_space"):
+            canvas.m1(min(pad.x1, strip.x1), pad.y0, max(pad.x0, strip.x0), pad.y1)

@@ -154,6 +154,191 @@ MPSB2 = 0.30
 MPSCI2 = 0.30
 
 [[case]]
+name = "um_fa_hampel_1_next1"
+cell = "um_fa_hampel_1"
+reason = "second shortest carry of the width search (point 177)"
+[case.widths]
+MNCCI = 0.60
+MPCCI = 1.24
+MNCA2 = 0.60
+MNCB2 = 0.60
+MPCA2 = 1.02
+MPCB2 = 1.02
+MNCA1 = 0.30
+MNCB1 = 0.30
+MPCA1 = 0.31
+MPCB1 = 0.31
+MNSCI1 = 0.30
+MNSB1 = 0.30
+MNSA1 = 0.30
+MNSCN = 0.30
+MNSA2 = 0.30
+MNSB2 = 0.30
+MNSCI2 = 0.30
+MPSA2 = 0.31
+MPSB2 = 0.31
+MPSCI2 = 0.31
+MPSCN = 0.31
+MPSCI1 = 0.31
+MPSB1 = 0.31
+MPSA1 = 0.31
+
+[[case]]
+name = "um_fa_hampel_1_next2"
+cell = "um_fa_hampel_1"
+reason = "third shortest carry of the width search (point 171)"
+[case.widths]
+MNCCI = 0.64
+MPCCI = 1.24
+MNCA2 = 0.60
+MNCB2 = 0.60
+MPCA2 = 1.02
+MPCB2 = 1.02
+MNCA1 = 0.30
+MNCB1 = 0.30
+MPCA1 = 0.31
+MPCB1 = 0.31
+MNSCI1 = 0.30
+MNSB1 = 0.30
+MNSA1 = 0.30
+MNSCN = 0.30
+MNSA2 = 0.30
+MNSB2 = 0.30
+MNSCI2 = 0.30
+MPSA2 = 0.31
+MPSB2 = 0.31
+MPSCI2 = 0.31
+MPSCN = 0.31
+MPSCI1 = 0.31
+MPSB1 = 0.31
+MPSA1 = 0.31
+
+[[case]]
+name = "um_fa_hampel_1_next3"
+cell = "um_fa_hampel_1"
+reason = "fourth shortest carry of the width search (point 164)"
+[case.widths]
+MNCCI = 0.60
+MPCCI = 1.24
+MNCA2 = 0.60
+MNCB2 = 0.60
+MPCA2 = 1.02
+MPCB2 = 1.02
+MNCA1 = 0.34
+MNCB1 = 0.34
+MPCA1 = 0.31
+MPCB1 = 0.31
+MNSCI1 = 0.30
+MNSB1 = 0.30
+MNSA1 = 0.30
+MNSCN = 0.30
+MNSA2 = 0.30
+MNSB2 = 0.30
+MNSCI2 = 0.30
+MPSA2 = 0.31
+MPSB2 = 0.31
+MPSCI2 = 0.31
+MPSCN = 0.31
+MPSCI1 = 0.31
+MPSB1 = 0.31
+MPSA1 = 0.31
+
+[[case]]
+name = "um_fa_hampel_1_widest"
+cell = "um_fa_hampel_1"
+reason = "every group at the widest that the generator draws"
+[case.widths]
+MNCCI = 0.96
+MPCCI = 1.24
+MNCA2 = 0.61
+MNCB2 = 0.61
+MPCA2 = 1.03
+MPCB2 = 1.03
+MNCA1 = 0.61
+MNCB1 = 0.61
+MPCA1 = 1.03
+MPCB1 = 1.03
+MNSCI1 = 0.61
+MNSB1 = 0.61
+MNSA1 = 0.61
+MNSCN = 0.61
+MNSA2 = 0.61
+MNSB2 = 0.61
+MNSCI2 = 0.61
+MPSA2 = 0.67
+MPSB2 = 0.67
+MPSCI2 = 0.67
+MPSCN = 0.67
+MPSCI1 = 0.67
+MPSB1 = 0.67
+MPSA1 = 0.67
+
+[[case]]
+name = "um_fa_hampel_1_narrow"
+cell = "um_fa_hampel_1"
+reason = "every group at 0.30 um, the narrowest at which the B pin finds its track"
+[case.widths]
+MNCCI = 0.30
+MPCCI = 0.30
+MNCA2 = 0.30
+MNCB2 = 0.30
+MPCA2 = 0.30
+MPCB2 = 0.30
+MNCA1 = 0.30
+MNCB1 = 0.30
+MPCA1 = 0.30
+MPCB1 = 0.30
+MNSCI1 = 0.30
+MNSB1 = 0.30
+MNSA1 = 0.30
+MNSCN = 0.30
+MNSA2 = 0.30
+MNSB2 = 0.30
+MNSCI2 = 0.30
+MPSA2 = 0.30
+MPSB2 = 0.30
+MPSCI2 = 0.30
+MPSCN = 0.30
+MPSCI1 = 0.30
+MPSB1 = 0.30
+MPSA1 = 0.30
+
+[[case]]
+name = "um_fa_hampel_1_mpca2_l0p31"
+cell = "um_fa_hampel_1"
+reason = "mutant of the committed schematic (seed 1225), MPCA2 alone 0.31 um long, which widens the cell to 20 sites and drew an M1.b notch between the S pin and its column before the gap was filled"
+[case.lengths]
+MPCA2 = 0.31
+
+[[case]]
+name = "um_fa_hampel_1_mnsb1_w0p16"
+cell = "um_fa_hampel_1"
+reason = "mutant of the committed schematic (seed 1225), MNSB1 alone 0.16 um wide beside the tight column, which drew an Act.c error before the tight column kept the wider device's diffusion extension"
+[case.widths]
+MNSB1 = 0.16
+
+[[case]]
+name = "um_fa_mirror_1_mpscn_w0p62"
+cell = "um_fa_mirror_1"
+reason = "mutant of the committed schematic (seed 1224), MPSCN alone 0.62 um wide, which drew an M1.b notch between the S pin and its column before the gap was filled"
+[case.widths]
+MPSCN = 0.62
+
+[[case]]
+name = "um_fa_mirror_1_mpsci1_w0p62"
+cell = "um_fa_mirror_1"
+reason = "mutant of the committed schematic (seed 1224), MPSCI1 alone 0.62 um wide, which drew the same M1.b notch and an Act.c error beside the tight column"
+[case.widths]
+MPSCI1 = 0.62
+
+[[case]]
+name = "um_fa_mirror_1_mnca1_l0p26"
+cell = "um_fa_mirror_1"
+reason = "mutant of the committed schematic (seed 1224), MNCA1 alone 0.26 um long, which drew the same M1.b notch"
+[case.lengths]
+MNCA1 = 0.26
+
+[[case]]
 name = "um_fa_gla_1_mpsd_w0p28"
 cell = "um_fa_gla_1"
 reason = "mutant of the committed schematic, MPSD alone at 0.28 um wide, which drew M1.b errors before the notch at the D jumper's landing was filled"
