@@ -29,20 +29,8 @@ def typical_liberty():
     return liberty.library_path(ROOT / "views" / "lib", characterise.corner(TYPICAL))
 
 
-def _only(group, kind, name, what):
-    found = group.find(kind, name)
-    if len(found) != 1:
-        raise CapacitanceError(f"{what} has {len(found)} {kind} {name} groups, not one")
-    return found[0]
-
-
-def _number(group, name, what):
-    if name not in group.attributes:
-        raise CapacitanceError(f"{what} has no {name}")
-    try:
-        value = float(group.attributes[name])
-    except (TypeError, ValueError):
-        value = math.nan
+def _capacitance(group, name, what):
+    value = liberty.attribute(group, name, what)
     if not math.isfinite(value) or value <= 0:
         raise CapacitanceError(f"{what}: {name} is not a positive number")
     return value
@@ -56,12 +44,15 @@ def read_pins(path, cells=CELLS, pins=PINS):
         message = " ".join(str(error).split())
         raise CapacitanceError(message if str(path) in message else f"{path}: {message}") from None
     found = {}
-    for cell in cells:
-        group = _only(library, "cell", cell, str(path))
-        for pin in pins:
-            where = f"{path}: {cell} pin {pin}"
-            pin_group = _only(group, "pin", pin, f"{path}: {cell}")
-            found[cell, pin] = {edge: _number(pin_group, f"{edge}_capacitance", where) for edge in EDGES}
+    try:
+        for cell in cells:
+            group = liberty.only(library, "cell", cell, str(path))
+            for pin in pins:
+                where = f"{path}: {cell} pin {pin}"
+                pin_group = liberty.only(group, "pin", pin, f"{path}: {cell}")
+                found[cell, pin] = {edge: _capacitance(pin_group, f"{edge}_capacitance", where) for edge in EDGES}
+    except liberty.LibertyError as error:
+        raise CapacitanceError(str(error)) from None
     return found
 
 

@@ -203,23 +203,6 @@ class LibertyBit:
     fall_load: float
 
 
-def _only(group, kind, name, what):
-    found = group.find(kind, name)
-    if len(found) != 1:
-        label = f"{kind} {name}" if name else kind
-        raise LibertyError(f"{what} has {len(found)} {label} groups, not one")
-    return found[0]
-
-
-def _number(group, name, what):
-    if name not in group.attributes:
-        raise LibertyError(f"{what} has no {name}")
-    try:
-        return float(group.attributes[name])
-    except (TypeError, ValueError):
-        raise LibertyError(f"{what}: {name} is not a number") from None
-
-
 def _numbers(value, what):
     text = ",".join(value) if isinstance(value, list) else str(value)
     try:
@@ -284,8 +267,8 @@ def liberty_bit(result, path=None, cell=CELL, side=SIDE):
     if len(group) != 1:
         raise LibertyError(f"{path} has no cell {cell}")
     group = group[0]
-    output = _only(group, "pin", "CO", where)
-    carry_in = _only(group, "pin", "CI", where)
+    output = liberty.only(group, "pin", "CO", where)
+    carry_in = liberty.only(group, "pin", "CI", where)
 
     wanted = dict(side)
     arcs = [timing for timing in output.find("timing") if timing.attributes.get("related_pin") == "CI"
@@ -299,16 +282,16 @@ def liberty_bit(result, path=None, cell=CELL, side=SIDE):
         raise LibertyError(f"{what} is {arc.attributes.get('timing_sense')}, not positive_unate")
 
     found = {}
-    derate = _number(library, "slew_derate_from_library", path)
+    derate = liberty.attribute(library, "slew_derate_from_library", path)
     for edge, slew in (("rise", result.rise_slew), ("fall", result.fall_slew)):
-        lower = _number(library, f"slew_lower_threshold_pct_{edge}", path)
-        upper = _number(library, f"slew_upper_threshold_pct_{edge}", path)
+        lower = liberty.attribute(library, f"slew_lower_threshold_pct_{edge}", path)
+        upper = liberty.attribute(library, f"slew_upper_threshold_pct_{edge}", path)
         index_slew = slew * (upper - lower) / (100 * (measure.SLEW_HIGH - measure.SLEW_LOW)) / derate
         if f"{edge}_capacitance" in carry_in.attributes:
-            load = _number(carry_in, f"{edge}_capacitance", f"{where}, pin CI")
+            load = liberty.attribute(carry_in, f"{edge}_capacitance", f"{where}, pin CI")
         else:
-            load = _number(carry_in, "capacitance", f"{where}, pin CI")
-        table = _only(arc, f"cell_{edge}", None, what)
+            load = liberty.attribute(carry_in, "capacitance", f"{where}, pin CI")
+        table = liberty.only(arc, f"cell_{edge}", None, what)
         slews = _index(table, library, "index_1", f"{what}, cell_{edge}")
         loads = _index(table, library, "index_2", f"{what}, cell_{edge}")
         values = liberty.table_values(table)

@@ -284,6 +284,25 @@ def read(path):
     return parse(path.read_text(), path)
 
 
+def only(group, kind, name, what):
+    """The one group of a kind, and of a name where name is given, that group holds."""
+    found = group.find(kind, name)
+    if len(found) != 1:
+        label = f"{kind} {name}" if name else kind
+        raise LibertyError(f"{what} has {len(found)} {label} groups, not one")
+    return found[0]
+
+
+def attribute(group, name, what):
+    """A simple attribute of group read as a number."""
+    if name not in group.attributes:
+        raise LibertyError(f"{what} has no {name}")
+    try:
+        return float(group.attributes[name])
+    except (TypeError, ValueError):
+        raise LibertyError(f"{what}: {name} is not a number") from None
+
+
 def table_values(group):
     values = group.attributes.get("values")
     if not values:
