@@ -1,5 +1,6 @@
 import os
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -170,6 +171,31 @@ def test_groups_cover_every_device_of_the_schematic():
     grouped = {device for devices in members.values() for device in devices}
     assert grouped | set(chain.FIXED) == set(schematic.devices)
     assert chain.start_point(schematic, members) == (800, 1100, 600, 700, 420, 630, 420, 630)
+
+
+def test_hampel_groups_match_the_mirror_adders():
+    schematic = cdl.load(rules.ROOT / "cells" / "um_fa_hampel_1.start.cdl", "um_fa_hampel_1")
+    members = chain.groups(schematic)
+    mirror = chain.groups(cdl.load(SCHEMATIC))
+    assert {name: sorted(devices) for name, devices in members.items()} == \
+        {name: sorted(devices) for name, devices in mirror.items()}
+    assert chain.start_point(schematic, members) == (800, 1100, 600, 700, 420, 630, 420, 630)
+
+
+@pytest.mark.parametrize("cell, sites", [("um_fa_mirror_1", 17), ("um_fa_hampel_1", 19)])
+def test_static_adder_is_held_to_its_own_sites(cell, sites):
+    drawer = chain.Drawer(cell)
+    schematic = cdl.load(rules.ROOT / "cells" / f"{cell}.cdl")
+    assert drawer.refusal(schematic) == (sites, "")
+    wider = dict(schematic.devices)
+    wider["MNCO"] = replace(wider["MNCO"], l_nm=400)
+    found, reason = drawer.refusal(cdl.Subckt(cell, list(schematic.ports), wider))
+    assert found > sites and reason == f"{found} sites, more than {sites}"
+
+
+def test_cell_without_a_site_limit_is_refused():
+    with pytest.raises(chain.ChainError, match="um_fa_gla_1 has no site limit in the chain search"):
+        chain.Drawer("um_fa_gla_1").refusal(cdl.load(rules.ROOT / "cells" / "um_fa_gla_1.cdl"))
 
 
 def test_uneven_group_fails():
