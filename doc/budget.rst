@@ -6,7 +6,7 @@ CI must finish within 60 minutes on two cores, and the plan gives it 55. The sta
 Stage times
 -----------
 
-The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69, e5948f4, 10bc84e and 36244c4 beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. The first four runs were made on 2026-12-22 and the run of 36244c4 on 2026-12-23, while the sizing loop ran on the other six cores. All ended with SIGNOFF OPEN and exit status 0. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run. Commit 10bc84e adds um_fa_mirror_1, whose characterisation doubles the adders' share of the build stage, its chain in the tour block, two tests that run the extracted carry chains of both adders in ngspice, and the DRC run of the generators' size cases. Commit 36244c4 resizes um_fa_gla_1 by its sizing loop, adds twelve of its size cases to that DRC run and the tests of the loop and of the review's mutants to pytest, and runs the adder's chain twice as long.
+The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69, e5948f4, 10bc84e, 36244c4 and 46fa87a beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. The first four runs were made on 2026-12-22 and the run of 36244c4 on 2026-12-23, while the sizing loop ran on the other six cores. The run of 46fa87a was made on 2026-12-23 on a machine that was otherwise nearly idle, with only short tests on the other six cores. All ended with SIGNOFF OPEN and exit status 0. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run. Commit 10bc84e adds um_fa_mirror_1, whose characterisation doubles the adders' share of the build stage, its chain in the tour block, two tests that run the extracted carry chains of both adders in ngspice, and the DRC run of the generators' size cases. Commit 36244c4 resizes um_fa_gla_1 by its sizing loop, adds twelve of its size cases to that DRC run and the tests of the loop and of the review's mutants to pytest, and runs the adder's chain twice as long. Commit 46fa87a adds um_fa_hampel_1, whose characterisation adds a third adder's 1224 transients to the build stage, its chain to the tour block, seven size cases to the DRC run, and the topology, input-capacitance and Hampel chain tests to pytest.
 
 .. list-table::
    :header-rows: 1
@@ -17,6 +17,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 2 cores, e5948f4
      - 2 cores, 10bc84e
      - 2 cores, 36244c4
+     - 2 cores, 46fa87a
      - plan, on 2 cores
    * - install (Python environment from PyPI)
      - 5 s
@@ -24,6 +25,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 12 s
      - 13 s
      - 10 s
+     - 5 s
      - 3 min
    * - build (draw, extract, characterise, LEF, Verilog, tour block)
      - 134 s
@@ -31,6 +33,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 855 s
      - 1305 s
      - 1353 s
+     - 798 s
      - 30 min
    * - test (pytest, the size cases' DRC and the sign-off run)
      - 46 s
@@ -38,6 +41,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 295 s
      - 483 s
      - 503 s
+     - 283 s
      - 20 min
    * - whole run
      - 185 s
@@ -45,9 +49,10 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 1162 s
      - 1801 s
      - 1866 s
+     - 1086 s
      - 55 min
 
-In the test stage of 10bc84e on two cores, pytest took 66 s and the drc check of the five size cases 16 s. In that of 36244c4, pytest took 146 s and the drc check of the seventeen size cases 16 s. Alone on four cores ``make drc-cases`` took 16 s to 18 s for the seventeen cases, and on two cores 22 s to 28 s, against 17 s for the five cases before. The sign-off run took the rest, with the spec check the longest of its checks at 308 s.
+In the test stage of 10bc84e on two cores, pytest took 66 s and the drc check of the five size cases 16 s. In that of 36244c4, pytest took 146 s and the drc check of the seventeen size cases 16 s. Alone on four cores ``make drc-cases`` took 16 s to 18 s for the seventeen cases, and on two cores 22 s to 28 s, against 17 s for the five cases before. The sign-off run took the rest, with the spec check the longest of its checks at 308 s. In the test stage of 46fa87a, pytest took 110 s and the drc check of the 27 size cases 7 s, and the sign-off run took the rest, with the spec check the longest at 128 s. Its build stage was the fastest two-core build so far although it characterises four cells, because the machine was otherwise idle.
 
 In the sign-off run of e5948f4 on two cores the spec check took 220 s, the longest of all checks, and the six faults 41 s. Its build stage took more than twice as long as that of 57a5c69, though the characteriser did not change between the two commits and ran the same 1848 transients. The characteriser printed 511.1 and 601.3 core-seconds for um_fa_gla_1 at tt and ss, and 171.0 and 188.2 for um_maj3_gla_1, about 2.3 times the figures of the table below. The design review measured a loaded two-core run at 404 to 456 core-seconds a corner for the adder, so the cost of a transient on this machine varies by more than a factor of two from run to run.
 
@@ -81,42 +86,63 @@ The plan gives characterisation 50 core-minutes for ten cells at two corners. ``
      - core-seconds, 57a5c69
      - core-seconds, 10bc84e
      - core-seconds, 36244c4
+     - core-seconds, 46fa87a
    * - um_fa_gla_1
      - tt
      - 612
      - 217.3
      - 500.3
      - 634.6
+     - 252.3
    * - um_fa_gla_1
      - ss
      - 612
      - 237.0
      - 559.1
      - 611.6
+     - 278.9
    * - um_fa_mirror_1
      - tt
      - 612
      - not drawn
      - 461.4
      - 425.8
+     - 198.4
    * - um_fa_mirror_1
      - ss
      - 612
      - not drawn
      - 509.1
      - 431.3
+     - 199.8
+   * - um_fa_hampel_1
+     - tt
+     - 612
+     - not drawn
+     - not drawn
+     - not drawn
+     - 194.8
+   * - um_fa_hampel_1
+     - ss
+     - 612
+     - not drawn
+     - not drawn
+     - not drawn
+     - 196.2
    * - um_maj3_gla_1
      - tt
      - 312
      - 66.1
      - 150.9
      - 147.8
+     - 64.8
    * - um_maj3_gla_1
      - ss
      - 312
      - 80.2
      - 160.3
      - 180.9
+     - 70.7
 
 The run of 10bc84e was slower for every cell, by 2.0 to 2.3 times, like that of e5948f4. Within it, a transient of um_fa_mirror_1 cost 0.75 s at tt and 0.83 s at ss, 8% to 9% less than one of um_fa_gla_1 and 1.6 times one of um_maj3_gla_1. The mirror adder has the same twelve arcs and 612 transients as the GLA adder.
 
@@ -127,6 +153,8 @@ Of the 312 transients of um_maj3_gla_1, 294 are the 49 grid points of six arcs, 
 A transient of um_fa_gla_1 costs 0.36 s at tt and 0.39 s at ss in that run, against 0.21 s and 0.26 s for um_maj3_gla_1, because its sum settles more than a nanosecond after an input edge and every hold is longer. Two GLA full adders at that cost, the majority cell, and seven static cells of twelve arcs or fewer at the majority cell's cost per transient come to about 50 core-minutes at two corners, which is the whole of the plan's row. um_fa_mirror_1 costs 1.6 times the majority cell per transient, so that estimate no longer holds. At the costs of the run of 10bc84e, the three cells of today take 39 core-minutes at two corners, and the ten cells of the core would take well over the plan's 50 core-minutes unless the transient becomes cheaper.
 
 In the run of 36244c4 um_fa_gla_1, now 24.00 um wide with longer channels and folded devices, cost 1.04 s a transient at tt and 1.00 s at ss, against 0.70 s and 0.70 s for um_fa_mirror_1 in the same run. The other six cores ran the sizing loop throughout, so these costs are those of a loaded machine.
+
+The run of 46fa87a characterised 4296 transients of four cells at two corners in 1455.9 core-seconds (24.3 core-minutes), 0.34 s a transient on average. A transient of um_fa_hampel_1 cost 0.32 s at both corners, within 2% of one of um_fa_mirror_1 in that run and 0.70 to 0.78 times one of um_fa_gla_1. Its 1224 transients took 391 core-seconds there. At the mirror adder's cost in the loaded run of 36244c4 (0.70 s) they would take about 860 core-seconds, 7 minutes of the build on two cores, and the four cells about 3300 core-seconds, 27 minutes, which is past the characterisation row's 25 minutes though the whole run would still end near 38 minutes. The ten cells of the core hold about 10,000 to 11,400 transients, which come to 56 to 64 core-minutes even at the idle cost of 0.34 s and to about twice that loaded, so the cheaper transient stays a condition for the rest of the core.
 
 Levels benches
 --------------

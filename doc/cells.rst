@@ -190,7 +190,7 @@ um_fa_hampel_1 is the 28-transistor complementary adder that Schultz and Smith c
      - 0.74
      - 1.12
 
-Every channel is 0.13 um long. The widths were found by ``make size-chain-hampel``, the mirror adder's search on the same eight-bit chain from the same first guess (``cells/um_fa_hampel_1.start.cdl``), with every point drawn by the cell's own generator in at most 19 sites. The carry path in the propagating state is the same in both adders (CI in series with the parallel A and B devices, in each row), so the first guess took 113.6 ps rising and 148.1 ps falling, as the mirror adder's did. The search tried 202 points, of which the generator refused 86, and the chosen point takes 103.7 ps rising and 104.1 ps falling, against 100.0 ps and 100.3 ps for the mirror adder. Its three nearest rivals lie within 1.1 ps of it. The table of every point is ``cells/um_fa_hampel_1.sizing.csv``, which ``make size-chain-hampel`` wrote on the tree of this cell's first commit, and a second run with the same generator and first guess gave the same table.
+Every channel is 0.13 um long. The widths were found by ``make size-chain-hampel``, the mirror adder's search on the same eight-bit chain from the same first guess (``cells/um_fa_hampel_1.start.cdl``), with every point drawn by the cell's own generator in at most 19 sites. The carry path in the propagating state is the same in both adders (CI in series with the parallel A and B devices, in each row), so the first guess took 113.6 ps rising and 148.1 ps falling, as the mirror adder's did. The search tried 202 points, of which the generator refused 86, and the chosen point takes 103.7 ps rising and 104.1 ps falling, against 100.0 ps and 100.3 ps for the mirror adder. Its three nearest rivals lie within 0.8 ps of it. The table of every point is ``cells/um_fa_hampel_1.sizing.csv``, which ``make size-chain-hampel`` wrote on the working tree that became commit 46fa87a. A second run there and a third on the tree of commit f5b989f, after the generator's two repairs, gave the same table byte for byte.
 
 The series A·B devices stopped at 0.30 um, not at the least Activ width as in the mirror adder, because narrower ones leave the B pin with no grid column on its track.
 
@@ -241,12 +241,12 @@ Carry delay after extraction
      - 116.3
      - 117.1
 
-The extracted Hampel adder carries 4% to 5% slower than the extracted mirror adder. ``test_extracted_chain_agrees_with_the_typical_liberty`` holds its chain to its table within 8%, and, as for the other two adders, the check of swapped edges cannot tell its rise from its fall, which differ by 0.6% in the table (a listed miss). The figures come from ``umpire-adders size-chain um_fa_hampel_1 --netlist build/extracted/um_fa_hampel_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` and ``--netlist cells/um_fa_hampel_1.cdl`` on the tree of this cell's first commit.
+The extracted Hampel adder carries 4% to 5% slower than the extracted mirror adder. ``test_extracted_chain_agrees_with_the_typical_liberty`` holds its chain to its table within 8%, and, as for the other two adders, the check of swapped edges cannot tell its rise from its fall, which differ by 0.6% in the table (a listed miss). The figures come from ``umpire-adders size-chain um_fa_hampel_1 --netlist build/extracted/um_fa_hampel_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` and ``--netlist cells/um_fa_hampel_1.cdl`` on the tree of commit 46fa87a.
 
 Input capacitance
 -----------------
 
-The paper reports that each input of the ganged-logic adder drives only one inverter, so that its input capacitance is much lower than the Hampel adder's, a six-fold reduction in its process. The committed typical Liberty gives the figures below, the largest over side states of the charge that the input draws over its swing. ``umpire-adders input-caps`` prints them with their ratios to um_fa_hampel_1, from ``views/lib/umpire_adders_tt_1p20V_25C.lib`` of this cell's first commit.
+The paper reports that each input of the ganged-logic adder drives only one inverter, so that its input capacitance is much lower than the Hampel adder's, a six-fold reduction in its process. The committed typical Liberty gives the figures below, the largest over side states of the charge that the input draws over its swing. ``umpire-adders input-caps`` prints them with their ratios to um_fa_hampel_1, from ``views/lib/umpire_adders_tt_1p20V_25C.lib`` of commit 46fa87a.
 
 .. list-table:: Input capacitance at tt
    :header-rows: 1

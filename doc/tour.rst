@@ -28,7 +28,7 @@ Timing
 
 The library cells reach Yosys and OpenROAD through the typical Liberty in ``views/lib``, which the platform takes from ``ADDITIONAL_TYP_LIBS`` only. Yosys keeps them as the library's cells, and OpenROAD times the carry chain with their arcs. The slow library is not loaded, because the platform reads the slow and fast lists only where ``CORNERS`` is set, and a cell missing from a corner would become dont-use.
 
-In the route that ``make tour`` made with um_fa_hampel_1 added (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``, tree of the Hampel adder's first commit), the longest path runs from the register of b[0] through the carry of three um_fa_gla_1 cells, 0.68 ns each, and the sum of the fourth to the register of sum[3]. It arrives at 3.45 ns and meets the 5 ns clock with 1.62 ns of slack.
+In the route that ``make tour`` made with um_fa_hampel_1 added (``build/tour/orfs/reports/ihp-sg13g2/tour/base/6_finish.rpt``, tree of commit 46fa87a), the longest path runs from the register of b[0] through the carry of three um_fa_gla_1 cells, 0.68 ns each, and the sum of the fourth to the register of sum[3]. It arrives at 3.45 ns and meets the 5 ns clock with 1.62 ns of slack.
 
 Carry delay a bit
 -----------------
