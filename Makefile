@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract characterise views update-views tour tour-carry fa-area size-chain size-chain-hampel size drc-cases test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise characterise-reference compare-reference views update-views tour tour-carry fa-area size-chain size-chain-hampel size drc-cases test test-rules pytest signoff clean
 
 all: views extract characterise tour
 
@@ -36,6 +36,17 @@ characterise: extract
 
 $(LIBS) &: $(wildcard build/extracted/*.spice) $(CHARACTERISER) signoff/umpire.limits.toml $(wildcard views/lef/*.lef)
 	$(TOOL) characterise
+
+# The fine-step reference: every step ten times finer than the fixed step, outside CI. It writes
+# build/reference/lib, which `make compare-reference` holds the libraries of build/lib to.
+REFERENCE_JOBS ?=
+
+characterise-reference: extract
+	$(TOOL) characterise --settings reference --char build/reference/char --out build/reference/lib \
+		$(if $(REFERENCE_JOBS),--jobs $(REFERENCE_JOBS))
+
+compare-reference: install
+	$(TOOL) compare-reference --report runs/reference_comparison.txt
 
 # The Verilog models take their specify delays from the committed typical Liberty.
 views: gds

@@ -67,9 +67,56 @@ def test_estimate_keeps_the_slowest_and_the_fastest_edge_in_either_order(order):
         estimate.add(0.3, 1.0 + edges[index][0], edges[index][1] * 10)
     assert estimate.slowest[0.001] == pytest.approx(0.33)
     assert estimate.fastest[0.001] == pytest.approx(0.02)
-    assert estimate.step(0.001) == pytest.approx(0.0025)
+    assert estimate.step(0.001, characterise.FIXED) == pytest.approx(0.0025)
     ramp = 0.0186 / 0.6
     assert estimate.window(0.0186, 0.3) == pytest.approx(round(ramp + 3 * 2.05, 3))
+
+
+def _estimate():
+    estimate = Estimate()
+    estimate.add(0.001, 0.8, 0.032)
+    estimate.add(0.3, 1.5, 0.9)
+    return estimate
+
+
+def test_fixed_step_is_an_eighth_of_the_fastest_slew_and_the_reference_a_tenth_of_it():
+    estimate = _estimate()
+    assert estimate.step(0.001, characterise.FIXED) == pytest.approx(0.004)
+    assert estimate.step(0.3, characterise.FIXED) == pytest.approx(0.1125)
+    assert estimate.step(0.001, characterise.REFERENCE) == pytest.approx(0.0004)
+    assert estimate.step(0.3, characterise.REFERENCE) == pytest.approx(0.01125)
+    small = Estimate()
+    small.add(0.001, 0.01, 0.004)
+    small.add(0.3, 0.1, 0.004)
+    assert small.step(0.001, characterise.FIXED) == characterise.FINE_STEP
+    assert small.step(0.001, characterise.REFERENCE) == pytest.approx(characterise.FINE_STEP / 10)
+
+
+def test_adaptive_step_is_no_less_than_a_quarter_of_the_delay_and_slew_nor_than_the_fixed_one():
+    estimate = _estimate()
+    assert estimate.step(0.001, characterise.ADAPTIVE) == pytest.approx(0.208)
+    assert estimate.step(0.3, characterise.ADAPTIVE) == pytest.approx(0.6)
+    fast = Estimate()
+    fast.add(0.001, 0.002, 0.001)
+    fast.add(0.3, 0.002, 0.001)
+    assert fast.step(0.001, characterise.ADAPTIVE) == fast.step(0.001, characterise.FIXED) == characterise.FINE_STEP
+
+
+def test_only_the_adaptive_deck_sets_the_truncation_error_options():
+    point = Point(0.0966, 0.0234, 2.0, 0.002, "point.txt")
+    arc = next(arc for arc in characterise.arcs(MAJ3) if arc.moves)
+    decks = {settings.name: characterise.transient_deck(MAJ3, characterise.corner("tt"), NETLIST, MAJ3.ports, arc,
+                                                          [point], settings.options).splitlines()
+             for settings in (characterise.ADAPTIVE, characterise.FIXED, characterise.REFERENCE)}
+    assert [line for line in decks["adaptive"] if line.startswith(".option")] == [".option chgtol=1e-18 trtol=0.5"]
+    assert decks["fixed"] == decks["reference"] == [line for line in decks["adaptive"] if not line.startswith(".option")]
+
+
+def test_static_currents_are_those_of_the_input_low_and_high_with_the_side_held():
+    arc = Arc("B", (("A", 1), ("C", 0)), (("X", True),))
+    # states run A, B, C from 000 to 111
+    currents = [float(index) for index in range(8)]
+    assert characterise.static_currents(MAJ3, arc, currents) == (4.0, 6.0)
 
 
 def test_estimate_without_both_probes_fails():
@@ -121,21 +168,35 @@ def _aborted_job(tmp_path, time):
     return job, SpiceError(f"{tmp_path / 'ngspice.log'}: timestep too small")
 
 
-def test_transient_aborted_at_its_stop_time_runs_half_a_step_past_it(tmp_path):
-    job, error = _aborted_job(tmp_path, "5.168e-09")
-    again = characterise.past_stop(job, error)
+@pytest.mark.parametrize("time", ["5.168e-09", "2.634e-09"])
+def test_transient_aborted_at_a_breakpoint_runs_again_with_a_shorter_step(tmp_path, time):
+    # 5.168 ns is the stop of the point of 0.174 ns slew, and 2.634 ns the end of its first hold
+    job, error = _aborted_job(tmp_path, time)
+    again = characterise.retry_aborted(job, error)
     first, second = again.points
-    assert first == job.points[0] and second.tail == 0.0024 and second.stop == job.points[1].stop
+    assert first == job.points[0] and second.step == pytest.approx(0.004752) and second.stop == job.points[1].stop
     assert second.windows() == job.points[1].windows()
-    assert "tran 0.0048n 5.1704n 0 0.0048n" in again.deck.splitlines()
-    assert again.deck.replace("5.1704n", "5.168n") == job.deck
+    assert "tran 0.004752n 5.168n 0 0.004752n" in again.deck.splitlines()
+    assert again.deck.replace("0.004752n", "0.0048n") == job.deck
+
+
+def test_shorter_step_goes_only_to_the_transient_that_aborted_where_two_share_a_tran_line(tmp_path):
+    arc = next(arc for arc in characterise.arcs(MAJ3) if arc.moves)
+    points = [Point(0.0186, 0.001, 2.5, 0.0048, "point_0_0.txt"), Point(0.0186, 0.001, 2.5, 0.0048, "point_0_1.txt"),
+              Point(0.174, 0.001, 2.244, 0.0048, "point_2_0.txt")]
+    deck = characterise.transient_deck(MAJ3, characterise.corner("ss"), NETLIST, MAJ3.ports, arc, points)
+    (tmp_path / "ngspice.log").write_text("Timestep too small; time = 5.168e-09, timestep = 6e-24\n")
+    job = characterise.Job(MAJ3, characterise.corner("ss"), tmp_path, deck, arc, tuple(points))
+    again = characterise.retry_aborted(job, SpiceError("aborted"))
+    steps = [line.split()[-1] for line in again.deck.splitlines() if line.startswith("tran ")]
+    assert steps == ["0.0048n", "0.0048n", "0.004752n"]
 
 
 @pytest.mark.parametrize("time", ["5.16e-09", "2.5e-09", "4.132e-08"])
-def test_transient_aborted_before_or_after_any_stop_time_fails(tmp_path, time):
+def test_transient_aborted_away_from_every_breakpoint_fails(tmp_path, time):
     job, error = _aborted_job(tmp_path, time)
     with pytest.raises(SpiceError) as raised:
-        characterise.past_stop(job, error)
+        characterise.retry_aborted(job, error)
     assert raised.value is error
 
 
@@ -143,11 +204,11 @@ def test_run_without_an_abort_or_without_transients_fails_as_it_did(tmp_path):
     job, error = _aborted_job(tmp_path, "5.168e-09")
     (tmp_path / "ngspice.log").write_text("Error: incomplete or empty netlist\n")
     with pytest.raises(SpiceError):
-        characterise.past_stop(job, error)
+        characterise.retry_aborted(job, error)
     (tmp_path / "ngspice.log").write_text("Timestep too small; time = 5.168e-09, timestep = 6e-24\n")
     leakage = characterise.Job(MAJ3, characterise.corner("ss"), tmp_path, "", states=({"A": 0},))
     with pytest.raises(SpiceError):
-        characterise.past_stop(leakage, error)
+        characterise.retry_aborted(leakage, error)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -222,3 +283,34 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run("* empty\n.end\n", tmp_path)
+
+
+def _fake_characterise(seconds, calls):
+    def run(cells, corner_names, build, workers, settings, char, only):
+        calls.append((cells[0].name, tuple(corner_names), workers, settings.name, Path(char).name, only))
+        return [{"transients": 51, "seconds": seconds[settings.name]}]
+    return run
+
+
+def test_cost_times_the_fixed_step_then_the_adaptive_one_on_one_core_and_prints_their_ratio(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", _fake_characterise({"fixed": 20.0, "adaptive": 9.0}, calls))
+    assert cli.main(["cost", "--corner", "tt"]) == 0
+    assert calls == [("um_fa_gla_1", ("tt",), 1, "fixed", "fixed", "CI_A0_B1"),
+                     ("um_fa_gla_1", ("tt",), 1, "adaptive", "adaptive", "CI_A0_B1")]
+    printed = capsys.readouterr().out
+    assert "fixed step: 51 transients in 20.00 core-seconds, 0.392 s each" in printed
+    assert "adaptive step: 51 transients in 9.00 core-seconds, 0.176 s each" in printed
+    assert "ratio of the adaptive step to the fixed step: 0.450" in printed
+
+
+def test_cost_arc_is_an_arc_of_the_cost_cell():
+    assert characterise.COST_ARC in [arc.label for arc in characterise.arcs(cells.get(characterise.COST_CELL))]
+
+
+def test_cost_fails_when_a_run_fails(monkeypatch, capsys):
+    def fail(*args, **kwargs):
+        raise SpiceError("ngspice failed; see build/char/cost/fixed/ngspice.log")
+    monkeypatch.setattr(characterise, "characterise", fail)
+    assert cli.main(["cost", "--corner", "tt"]) == 1
+    assert "ngspice failed" in capsys.readouterr().err

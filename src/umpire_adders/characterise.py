@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measure, spice
+from .cells import get as cell_named
 from .measure import MeasureError, Wave
 from .rules import ROOT
 from .spice import SpiceError
@@ -27,6 +28,40 @@ FINE_STEP = 0.001
 SETTLE_FACTOR = 3.0
 STEP_DIVISOR = 8.0
 CAPACITANCE_POINT = (0, 0)
+# a transient that ngspice aborts at one of its breakpoints runs once more with this share of its step
+RETRY_STEP = 0.99
+
+
+@dataclass(frozen=True)
+class Settings:
+    """The time step of every transient, and how the deck sets up each one.
+
+    The maximum step of a sweep is the fastest output slew at its load over STEP_DIVISOR, no less than
+    FINE_STEP, and with settle_share no less than the expected delay plus slew at its load over that
+    share. The probes at the largest and the least load take probe_steps. options, where given, are
+    ngspice's truncation-error options, refine divides every step, and reparse has ngspice parse the
+    netlist again before each transient.
+    """
+
+    name: str
+    probe_steps: tuple
+    settle_share: float = 0.0
+    options: tuple = ()
+    refine: float = 1.0
+    reparse: bool = True
+
+    def probe_step(self, large):
+        return round(self.probe_steps[0 if large else 1] / self.refine, 6)
+
+
+# the step before the adaptive one: every maximum step fixed by the output's fastest slew, at ngspice's own tolerances
+FIXED = Settings("fixed", (PROBE_STEP, FINE_STEP))
+# ten times finer than FIXED, which the reference comparison holds every table to
+REFERENCE = dataclasses.replace(FIXED, name="reference", refine=10.0)
+# the step that the local truncation error chooses, with a charge tolerance that a femtofarad node can meet
+ADAPTIVE = Settings("adaptive", (0.1, 0.01), settle_share=4.0, options=(("chgtol", "1e-18"), ("trtol", "0.5")),
+                    reparse=False)
+SETTINGS = {item.name: item for item in (ADAPTIVE, FIXED, REFERENCE)}
 
 
 class CharacteriseError(Exception):
@@ -112,14 +147,13 @@ def netlist_ports(path, name):
 
 @dataclass(frozen=True)
 class Point:
-    """One grid point's transient; tail runs it past the end of its second window."""
+    """One grid point's transient: both edges of the input, each followed by a hold of window ns."""
 
     slew: float
     load: float
     window: float
     step: float
     name: str
-    tail: float = 0.0
 
     @property
     def ramp(self):
@@ -129,37 +163,61 @@ class Point:
     def stop(self):
         return LEAD + 2 * (self.ramp + self.window)
 
-    @property
-    def run_stop(self):
-        return self.stop + self.tail
+    def breakpoints(self):
+        """The corners of the input's ramps and the stop time, in ns."""
+        middle = LEAD + self.ramp + self.window
+        return (LEAD, LEAD + self.ramp, middle, middle + self.ramp, self.stop)
 
     def tran(self):
-        return f"tran {self.step:.12g}n {self.run_stop:.12g}n 0 {self.step:.12g}n"
+        return f"tran {self.step:.12g}n {self.stop:.12g}n 0 {self.step:.12g}n"
 
     def windows(self):
         middle = LEAD + self.ramp + self.window
         return (LEAD, middle), (middle, self.stop)
 
 
-def transient_deck(cell, corner, netlist, ports, arc, points):
+def transient_deck(cell, corner, netlist, ports, arc, points, options=(), reparse=True):
+    """One transient for each point; with reparse, ngspice parses the netlist again before each of them.
+
+    Without reparse, alter sets the input's ramp and the loads before each transient, which keeps the
+    circuit that ngspice has set up, the device models among it.
+    """
     side = dict(arc.side)
     lines = [f"* {cell.name}: {arc} at {corner.name}"]
     lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
-    lines += [f".include {netlist}", ".param ramp=1n load=1f hold=1n", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
-              f"V{arc.pin} {arc.pin} 0 PWL(0 0 {LEAD}n 0 {{{LEAD}n+ramp}} {{vdd}} {{{LEAD}n+ramp+hold}} {{vdd}}"
-              f" {{{LEAD}n+2*ramp+hold}} 0)"]
+    if options:
+        lines.append(".option " + " ".join(f"{name}={value}" for name, value in options))
+    if reparse:
+        lines += [f".include {netlist}", ".param ramp=1n load=1f hold=1n", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
+                  f"V{arc.pin} {arc.pin} 0 PWL(0 0 {LEAD}n 0 {{{LEAD}n+ramp}} {{vdd}} {{{LEAD}n+ramp+hold}} {{vdd}}"
+                  f" {{{LEAD}n+2*ramp+hold}} 0)"]
+        loads = "{load}"
+    else:
+        lines += [f".include {netlist}", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
+                  f"V{arc.pin} {arc.pin} 0 PWL({_corners(points[0], corner.vdd)})"]
+        loads = f"{points[0].load:.12g}p"
     lines += [f"V{name} {name} 0 {'{vdd}' if side[name] else 0}" for name in side]
-    lines += [f"Cload_{output} {output} 0 {{load}}" for output in cell.outputs]
+    lines += [f"Cload_{output} {output} 0 {loads}" for output in cell.outputs]
     lines += [f"xdut {' '.join(ports)} {cell.name}", ".control"]
     vectors = " ".join([f"v({arc.pin})"] + [f"v({output})" for output in cell.outputs]
                        + ["i(vsupply)", f"i(v{arc.pin})"])
     for point in points:
-        lines += [f"alterparam ramp={point.ramp:.12g}n", f"alterparam load={point.load:.12g}p",
-                  f"alterparam hold={point.window:.12g}n", "reset",
-                  point.tran(),
-                  f"wrdata {point.name} {vectors}", "destroy all"]
+        if reparse:
+            lines += [f"alterparam ramp={point.ramp:.12g}n", f"alterparam load={point.load:.12g}p",
+                      f"alterparam hold={point.window:.12g}n", "reset"]
+        else:
+            lines += [f"alter @v{arc.pin.lower()}[pwl] = [ {_corners(point, corner.vdd)} ]"]
+            lines += [f"alter cload_{output.lower()} = {point.load:.12g}p" for output in cell.outputs]
+        lines += [point.tran(), f"wrdata {point.name} {vectors}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _corners(point, vdd):
+    """The input's piecewise-linear wave of a point: low, a rising ramp, the hold, and a falling ramp."""
+    times = (0.0,) + point.breakpoints()[:4]
+    levels = (0, 0, vdd, vdd, 0)
+    return " ".join(f"{time:.12g}n {level:g}" for time, level in zip(times, levels))
 
 
 def leakage_deck(cell, corner, netlist, ports, states):
@@ -206,8 +264,11 @@ class Estimate:
     def window_at_largest_load(self, slew):
         return self._hold(slew, self.slowest[LOADS[-1]])
 
-    def step(self, load):
-        return round(max(FINE_STEP, self._between(self.fastest, load) / STEP_DIVISOR), 4)
+    def step(self, load, settings=ADAPTIVE):
+        step = max(FINE_STEP, self._between(self.fastest, load) / STEP_DIVISOR)
+        if settings.settle_share:
+            step = max(step, self._between(self.slowest, load) / settings.settle_share)
+        return round(round(step, 4) / settings.refine, 6)
 
 
 @dataclass
@@ -219,6 +280,7 @@ class Job:
     arc: Arc = None
     points: tuple = ()
     states: tuple = ()
+    statics: tuple = ()
 
 
 def _where(job, point):
@@ -236,8 +298,8 @@ def measure_point(job, point, folder):
     supply = Wave(waves[-2].name, waves[-2].times, tuple(-v for v in waves[-2].values))
     drive = waves[-1]
     where = _where(job, point)
-    if abs(source.times[-1] - point.run_stop * 1e-9) > 1e-15 + 1e-6 * point.run_stop * 1e-9:
-        raise MeasureError(f"{where}: the run stops at {source.times[-1]:.4g} s, not at {point.run_stop:g} ns")
+    if abs(source.times[-1] - point.stop * 1e-9) > 1e-15 + 1e-6 * point.stop * 1e-9:
+        raise MeasureError(f"{where}: the run stops at {source.times[-1]:.4g} s, not at {point.stop:g} ns")
 
     result = {}
     for rising_input, (start, end) in zip((True, False), point.windows()):
@@ -250,14 +312,19 @@ def measure_point(job, point, folder):
         charged = 0.0
         for output, positive in arc.moves:
             rising = rising_input == positive
-            edges[output] = (rising, measure.edge(outputs[output], vdd, rising, start, end, where))
+            edges[output] = (rising, measure.edge(outputs[output], vdd, rising, start, end, where, smooth=True))
             charged += point.load * 1e-12 if rising else 0.0
-        energy = measure.switching_energy(supply, vdd, start, switch, end, charged)
+        if job.statics:
+            low, high = job.statics
+            before, after = (low, high) if rising_input else (high, low)
+            energy = measure.switching_energy(supply, vdd, start, switch, end, charged, before, after)
+        else:
+            energy = None
         drawn = measure.charge(drive, start, end)
         result["rise" if rising_input else "fall"] = {
             "outputs": {output: {"rising": rising, "delay": (e.time - switch) * 1e9, "slew": e.slew * 1e9}
                         for output, (rising, e) in edges.items()},
-            "energy": energy * 1e12 / max(len(edges), 1),
+            "energy": None if energy is None else energy * 1e12 / max(len(edges), 1),
             "capacitance": (-drawn if rising_input else drawn) / vdd * 1e12,
         }
     return result
@@ -266,13 +333,14 @@ def measure_point(job, point, folder):
 ABORTED = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 
 
-def past_stop(job, error):
-    """The job with each transient that ngspice stopped at its very stop time run half a time step past it.
+def retry_aborted(job, error):
+    """The job with each transient that ngspice aborted at one of its breakpoints given a step 1% shorter.
 
-    ngspice 45 can report a time step too small after it has accepted a transient's stop time, at
-    a time step of about 1e-23 s, when the stop time falls on the steps it takes after the input's last
-    breakpoint; a stop time half a step later falls between them. An abort at any other time raises
-    the error again.
+    ngspice 45 can report a time step too small of about 1e-23 s on reaching a breakpoint of the input
+    or the stop time, and abort a transient whose waves are complete up to there. It did so where the
+    breakpoint lay a whole or half number of maximum steps after the one before it, and the same
+    transient ran clean with its maximum step 1% shorter. An abort at any other time raises the error
+    again.
     """
     log = job.folder / "ngspice.log"
     aborted = [float(time) for time in ABORTED.findall(log.read_text())] if log.is_file() else []
@@ -280,24 +348,26 @@ def past_stop(job, error):
         raise error
 
     def at(point, time):
-        return abs(time - point.run_stop * 1e-9) <= 1e-6 * point.run_stop * 1e-9
+        return any(abs(time - corner * 1e-9) <= 1e-6 * corner * 1e-9 for corner in point.breakpoints())
 
     if not all(any(at(point, time) for point in job.points) for time in aborted):
         raise error
-    points = tuple(dataclasses.replace(point, tail=point.step / 2) if any(at(point, time) for time in aborted) else point
-                   for point in job.points)
-    deck = job.deck
-    for old, new in zip(job.points, points):
-        if new != old:
-            deck = deck.replace(f"\n{old.tran()}\n", f"\n{new.tran()}\n")
-    return dataclasses.replace(job, deck=deck, points=points)
+    points = tuple(dataclasses.replace(point, step=round(point.step * RETRY_STEP, 8))
+                   if any(at(point, time) for time in aborted) else point for point in job.points)
+    lines = job.deck.split("\n")
+    places = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    if len(places) != len(points):
+        raise error
+    for index, point in zip(places, points):
+        lines[index] = point.tran()
+    return dataclasses.replace(job, deck="\n".join(lines), points=points)
 
 
 def run_job(job):
     try:
         run = spice.run(job.deck, job.folder)
     except SpiceError as error:
-        job = past_stop(job, error)
+        job = retry_aborted(job, error)
         run = spice.run(job.deck, job.folder)
     if job.states:
         currents = []
@@ -326,20 +396,33 @@ class Plan:
     ports: tuple
     folder: Path
     arcs: list
+    settings: Settings = ADAPTIVE
     estimates: dict = field(default_factory=dict)
     transients: int = 0
     seconds: float = 0.0
 
-    def job(self, arc, stage, points):
+    def job(self, arc, stage, points, statics=()):
         folder = self.folder / stage / arc.label
-        deck = transient_deck(self.cell, self.corner, self.netlist, self.ports, arc, points)
-        return Job(self.cell, self.corner, folder, deck, arc, tuple(points))
+        deck = transient_deck(self.cell, self.corner, self.netlist, self.ports, arc, points, self.settings.options,
+                              self.settings.reparse)
+        return Job(self.cell, self.corner, folder, deck, arc, tuple(points), statics=tuple(statics))
 
 
-def characterise(cells, corner_names, build=ROOT / "build", workers=None):
-    """Characterise cells at corners, and return one result for each corner and cell."""
+def static_currents(cell, arc, currents):
+    """The supply current at rest with an arc's input low and with it high, from the operating points."""
+    order = [tuple(sorted(state.items())) for state in states(cell)]
+    side = dict(arc.side)
+    return tuple(currents[order.index(tuple(sorted({**side, arc.pin: level}.items())))] for level in (0, 1))
+
+
+def characterise(cells, corner_names, build=ROOT / "build", workers=None, settings=ADAPTIVE, char=None, only=None):
+    """Characterise cells at corners, and return one result for each corner and cell.
+
+    The runs go to char (build/char by default); only, where given, names the one arc to run, by its label.
+    """
     workers = min(workers or pool_size(), pool_size())
     chosen = [corner(name) for name in corner_names]
+    char = Path(char) if char else build / "char"
     plans = []
     for item in chosen:
         for cell in cells:
@@ -347,7 +430,10 @@ def characterise(cells, corner_names, build=ROOT / "build", workers=None):
             ports = netlist_ports(netlist, cell.name)
             if sorted(ports) != sorted(cell.ports):
                 raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} differ from the cell's {' '.join(cell.ports)}")
-            plans.append(Plan(cell, item, netlist.resolve(), ports, build / "char" / item.name / cell.name, arcs(cell)))
+            chosen_arcs = [arc for arc in arcs(cell) if only in (None, arc.label)]
+            if not chosen_arcs:
+                raise CharacteriseError(f"{cell.name} has no arc {only}")
+            plans.append(Plan(cell, item, netlist.resolve(), ports, char / item.name / cell.name, chosen_arcs, settings))
 
     # a waveform left by an earlier run must never stand in for one that this run failed to write
     for plan in plans:
@@ -358,7 +444,7 @@ def characterise(cells, corner_names, build=ROOT / "build", workers=None):
     for plan in plans:
         for arc in plan.arcs:
             if arc.moves:
-                point = Point(SLEWS[0], LOADS[-1], PROBE_WINDOW, PROBE_STEP, "probe.txt")
+                point = Point(SLEWS[0], LOADS[-1], PROBE_WINDOW, settings.probe_step(True), "probe.txt")
                 probes.append((plan, arc, plan.job(arc, "probe_large", [point])))
     leakage = [Job(plan.cell, plan.corner, plan.folder / "leakage",
                    leakage_deck(plan.cell, plan.corner, plan.netlist, plan.ports, states(plan.cell)),
@@ -375,7 +461,8 @@ def characterise(cells, corner_names, build=ROOT / "build", workers=None):
                      default=PROBE_WINDOW)
         for arc in plan.arcs:
             window = plan.estimates[arc].window_at_largest_load(SLEWS[0]) if arc.moves else widest
-            point = Point(SLEWS[CAPACITANCE_POINT[0]], LOADS[CAPACITANCE_POINT[1]], window, FINE_STEP, "probe.txt")
+            point = Point(SLEWS[CAPACITANCE_POINT[0]], LOADS[CAPACITANCE_POINT[1]], window, settings.probe_step(False),
+                          "probe.txt")
             probes.append((plan, arc, plan.job(arc, "probe_small", [point])))
     results = _run_all([job for _, _, job in probes], workers)
     capacitance = {}
@@ -389,14 +476,15 @@ def characterise(cells, corner_names, build=ROOT / "build", workers=None):
 
     # sweep the grid, one process for each arc and side state
     sweeps = []
-    for plan in plans:
+    for plan, leakage in zip(plans, leakage_results):
         for arc in plan.arcs:
             if not arc.moves:
                 continue
             estimate = plan.estimates[arc]
-            points = [Point(slew, load, estimate.window(slew, load), estimate.step(load), f"point_{i}_{j}.txt")
+            points = [Point(slew, load, estimate.window(slew, load), estimate.step(load, settings), f"point_{i}_{j}.txt")
                       for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)]
-            sweeps.append((plan, arc, plan.job(arc, "sweep", points)))
+            statics = static_currents(plan.cell, arc, leakage["currents"])
+            sweeps.append((plan, arc, plan.job(arc, "sweep", points, statics)))
     results = _run_all([job for _, _, job in sweeps], workers)
 
     outcome = []
@@ -466,15 +554,15 @@ def summary(plan, swept, charges, leakage):
             "leakage": leakage_power, "transients": plan.transients, "seconds": round(plan.seconds, 2)}
 
 
-def write(result, build=ROOT / "build"):
-    path = build / "char" / result["corner"] / result["cell"] / "result.json"
+def write(result, char=ROOT / "build" / "char"):
+    path = Path(char) / result["corner"] / result["cell"] / "result.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
     return path
 
 
-def read(cell, corner_name, build=ROOT / "build"):
-    path = build / "char" / corner_name / cell / "result.json"
+def read(cell, corner_name, char=ROOT / "build" / "char"):
+    path = Path(char) / corner_name / cell / "result.json"
     if not path.is_file():
         raise CharacteriseError(f"no characterisation of {cell} at {corner_name}: {path} is missing")
     return json.loads(path.read_text())
@@ -483,36 +571,30 @@ def read(cell, corner_name, build=ROOT / "build"):
 ERRORS = (CharacteriseError, MeasureError, SpiceError)
 
 
-COST_CELL = "um_maj3_gla_1"
-COST_REPEATS = 5
-COST_HOLD = 15.0
-COST_STEP = 0.1
+COST_CELL = "um_fa_gla_1"
+# CI with A low and B high: the carry arc, whose sum settles last
+COST_ARC = "CI_A0_B1"
 
 
-def cost_deck(corner, netlist, repeats):
-    """Two majority cells in a chain, 28 transistors, switched at the grid's slowest point."""
-    ramp = SLEWS[-1] / (measure.SLEW_HIGH - measure.SLEW_LOW)
-    stop = LEAD + 2 * (ramp + COST_HOLD)
-    lines = [f"* cost of one transient of 28 transistors at {corner.name}"]
-    lines += spice.model_lines(corner.process, corner.vdd, corner.temp)
-    lines += [f".include {netlist}", "Vsupply VDD 0 {vdd}", "Vground VSS 0 0",
-              f"VA A 0 PWL(0 0 {LEAD}n 0 {LEAD + ramp:.6g}n {{vdd}} {LEAD + ramp + COST_HOLD:.6g}n {{vdd}}"
-              f" {LEAD + 2 * ramp + COST_HOLD:.6g}n 0)", "VB B 0 0", "VC C 0 {vdd}",
-              f"xfirst A B C N VDD VSS {COST_CELL}", f"xsecond N B C X VDD VSS {COST_CELL}",
-              f"Cload X 0 {LOADS[-1]}p", ".control"]
-    lines += [f"tran {COST_STEP}n {stop:.6g}n 0 {COST_STEP}n", "destroy all"] * repeats
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+@dataclass(frozen=True)
+class Cost:
+    settings: str
+    transients: int
+    seconds: float
+
+    @property
+    def each(self):
+        return self.seconds / self.transients
 
 
-def transient_cost(corner_name, build=ROOT / "build"):
-    """Seconds of one transient, from runs of COST_REPEATS transients and of none."""
-    item = corner(corner_name)
-    netlist = build / "extracted" / f"{COST_CELL}.spice"
-    ports = netlist_ports(netlist, COST_CELL)
-    if ports != ("A", "B", "C", "X", "VDD", "VSS"):
-        raise CharacteriseError(f"{netlist}: ports {' '.join(ports)} are not A B C X VDD VSS")
-    folder = build / "char" / item.name / "cost"
-    empty = spice.run(cost_deck(item, netlist.resolve(), 0).replace(".control\n", ".control\nop\n"), folder / "none")
-    full = spice.run(cost_deck(item, netlist.resolve(), COST_REPEATS), folder / "repeated")
-    return (full.seconds - empty.seconds) / COST_REPEATS
+def arc_cost(corner_name, build=ROOT / "build", order=(FIXED, ADAPTIVE)):
+    """Core-seconds of the cost arc's probes, operating points and sweep under each settings, one process at a time."""
+    cell = cell_named(COST_CELL)
+    found = []
+    for settings in order:
+        char = build / "char" / "cost" / settings.name
+        (result,) = characterise([cell], [corner_name], build=build, workers=1, settings=settings, char=char,
+                                 only=COST_ARC)
+        found.append(Cost(settings.name, result["transients"], result["seconds"]))
+    return found
+

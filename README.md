@@ -7,7 +7,7 @@ umpire-adders is a cell library for IHP SG13G2 and the Python tool that builds i
     make          # the main job: set-up, then draw, extract, characterise and abstract every cell and route the tour block
     make test     # the tests: pytest, the kit's DRC on the generators' size cases, then the sign-off run
 
-The Makefile runs the project's command, `umpire-adders` (declared in pyproject.toml, run from `src/` as `python -m umpire_adders.cli`), whose subcommands follow the flow: `draw`, `extract`, `characterise` (ngspice on the extracted netlists, then Liberty at tt and ss), `views` (or `lef` and `verilog` alone), `tour`, `cost`, which times one transient, `rules`, which holds the rule table to the kit's DRC deck, `size-chain`, the width search of a static adder on an eight-bit ripple chain (`make size-chain` for the mirror adder and `make size-chain-hampel` for the Hampel adder), `input-caps`, which tabulates the input capacitance of the three full adders from the committed typical Liberty with each pin's ratio to the Hampel adder's, `size`, the sizing loop of the GLA adder on extracted netlists over temperature, supply and mismatch, which writes `runs/gla_sizing.csv` (`make size`, about half an hour on eight cores, and `make size SIZE_FLAGS=--write` to write the chosen sizes into the schematic), and `draw-cases`, which draws the generators at the sizes of `tests/cases/drc/sizes.toml` for `signoff/cases.toml`. `make fa-area` synthesises one full-adder bit to sg13g2_stdcell alone, and `make tour-carry` reports the carry delay a bit of each adder chain in the routed tour block.
+The Makefile runs the project's command, `umpire-adders` (declared in pyproject.toml, run from `src/` as `python -m umpire_adders.cli`), whose subcommands follow the flow: `draw`, `extract`, `characterise` (ngspice on the extracted netlists, then Liberty at tt and ss), `views` (or `lef` and `verilog` alone), `tour`, `cost`, which times one arc of um_fa_gla_1 with the fixed step that the library used before and with its adaptive step and prints their ratio, `compare-reference`, which holds every delay, slew, energy and capacitance of the libraries to those of the fine-step reference that `make characterise-reference` writes outside CI (`make compare-reference` writes `runs/reference_comparison.txt`), `rules`, which holds the rule table to the kit's DRC deck, `size-chain`, the width search of a static adder on an eight-bit ripple chain (`make size-chain` for the mirror adder and `make size-chain-hampel` for the Hampel adder), `input-caps`, which tabulates the input capacitance of the three full adders from the committed typical Liberty with each pin's ratio to the Hampel adder's, `size`, the sizing loop of the GLA adder on extracted netlists over temperature, supply and mismatch, which writes `runs/gla_sizing.csv` (`make size`, about half an hour on eight cores, and `make size SIZE_FLAGS=--write` to write the chosen sizes into the schematic), and `draw-cases`, which draws the generators at the sizes of `tests/cases/drc/sizes.toml` for `signoff/cases.toml`. `make fa-area` synthesises one full-adder bit to sg13g2_stdcell alone, and `make tour-carry` reports the carry delay a bit of each adder chain in the routed tour block.
 
 Both commands do all their own set-up on a fresh machine. `make` creates a Python environment in `.venv` (gdstk, klayout, pytest) from `$PYTHON_EXE`, or from `python3` where that is not set. `make update-views` copies the LEF and Liberty views just built into `views/`, where they are committed, and writes the Verilog models again from the typical Liberty, because their specify delays come from its tables.
 
@@ -32,7 +32,7 @@ Every cell of the plan that is not built yet has a `plan:` row in `signoff/pendi
 |---|---|
 | rules/sg13g2.toml | the rule table, the row template and the GDS layers |
 | cells/ | written schematics, the source of every device size, the first guesses where the sizing searches start, and the tables of widths that the static adders' width searches tried |
-| runs/ | the table of trials of the GLA adder's sizing loop, written by `make size` |
+| runs/ | the table of trials of the GLA adder's sizing loop, written by `make size`, and the comparison of the libraries with the fine-step reference, written by `make compare-reference` |
 | src/umpire_adders/ | rules, template, layout primitives, generators, LEF, Liberty and Verilog writers, characteriser, benches, the sizing loop and its pre-screen, the schematic topology check, the input-capacitance table, command line |
 | views/lef, views/lib, views/verilog | committed views, each naming its generator |
 | blocks/ | the tour block and its flow configuration, its carry-delay script, and the one-bit full adder that Yosys maps to sg13g2_stdcell alone |
