@@ -74,6 +74,17 @@ def test_largest_takes_the_larger_share_in_either_order(order):
     assert compare.largest([small, large][::order])["energy"] is large
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_groups_take_the_largest_absolute_difference_of_each_pin_in_either_order(order):
+    # the larger share (on a small reference) and the larger difference are different entries
+    near_zero = Entry("energy", "cell_a/X internal_power A rise_power[0][0]", 0.0002, 0.0001)
+    larger = Entry("energy", "cell_a/X internal_power B rise_power[0][0]", 1.05, 1.0)
+    other = Entry("energy", "cell_b/Y internal_power A rise_power[0][0]", 2.1, 2.0)
+    (first, second) = compare.groups([near_zero, larger, other][::order])
+    assert (first.pin, first.count, first.largest, first.smallest_reference) == ("cell_a/X", 2, larger, 0.0001)
+    assert (second.pin, second.count, second.largest) == ("cell_b/Y", 1, other)
+
+
 def test_missing_table_fails(tmp_path):
     text = CASE.read_text()
     start = text.index("        fall_power")

@@ -139,7 +139,7 @@ def compare_reference(args):
             if kind not in picked:
                 raise ToolError(f"{path} holds no {kind} entry")
             lines.append(f"  largest {kind} difference: {picked[kind].describe()}")
-        lines += [f"  outside: {entry.describe()}" for entry in missed]
+        lines += [f"  outside, {group.describe()}" for group in compare.groups(missed)]
     for line in lines:
         print(line)
     if args.report:

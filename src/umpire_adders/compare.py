@@ -165,6 +165,38 @@ def outside(found):
     return [entry for entry in found if entry.share > 1]
 
 
+@dataclass(frozen=True)
+class Group:
+    """The entries of one kind on one pin that lie outside the tolerance."""
+
+    kind: str
+    pin: str
+    count: int
+    largest: Entry
+    smallest_reference: float
+
+    def describe(self):
+        unit = {"delay": "ns", "slew": "ns", "energy": "pJ", "capacitance": "pF"}[self.kind]
+        difference = abs(self.largest.value - self.largest.reference)
+        return (f"{self.pin} {self.kind}: {self.count} entries, the largest difference {difference:.3g} {unit}"
+                f" ({self.largest.where}), the least reference {self.smallest_reference:.3g} {unit} in size")
+
+
+def groups(missed):
+    """The entries outside the tolerance by pin and kind, each with its largest absolute difference."""
+    found = {}
+    for entry in missed:
+        found.setdefault((entry.where.split(" ")[0], entry.kind), []).append(entry)
+    result = []
+    for (pin, kind), members in sorted(found.items()):
+        largest = members[0]
+        for entry in members[1:]:
+            if abs(entry.value - entry.reference) > abs(largest.value - largest.reference):
+                largest = entry
+        result.append(Group(kind, pin, len(members), largest, min(abs(entry.reference) for entry in members)))
+    return result
+
+
 def compare_files(path, reference_path, cells):
     """The entries of one library file against a reference file."""
     try:
