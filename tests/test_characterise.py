@@ -102,13 +102,18 @@ def test_adaptive_step_is_no_less_than_a_quarter_of_the_delay_and_slew_nor_than_
     assert fast.step(0.001, characterise.ADAPTIVE) == fast.step(0.001, characterise.FIXED) == characterise.FINE_STEP
 
 
+def test_probe_steps_of_each_setting_at_the_largest_and_the_least_load():
+    steps = {name: (item.probe_step(True), item.probe_step(False)) for name, item in characterise.SETTINGS.items()}
+    assert steps == {"adaptive": (0.1, 0.1), "fixed": (0.01, 0.001), "reference": (0.001, 0.0001)}
+
+
 def test_only_the_adaptive_deck_sets_the_truncation_error_options():
     point = Point(0.0966, 0.0234, 2.0, 0.002, "point.txt")
     arc = next(arc for arc in characterise.arcs(MAJ3) if arc.moves)
     decks = {settings.name: characterise.transient_deck(MAJ3, characterise.corner("tt"), NETLIST, MAJ3.ports, arc,
                                                           [point], settings.options).splitlines()
              for settings in (characterise.ADAPTIVE, characterise.FIXED, characterise.REFERENCE)}
-    assert [line for line in decks["adaptive"] if line.startswith(".option")] == [".option chgtol=1e-18 trtol=0.5"]
+    assert [line for line in decks["adaptive"] if line.startswith(".option")] == [".option chgtol=1e-17 trtol=0.5"]
     assert decks["fixed"] == decks["reference"] == [line for line in decks["adaptive"] if not line.startswith(".option")]
 
 
@@ -288,16 +293,21 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
 def _fake_characterise(seconds, calls):
     def run(cells, corner_names, build, workers, settings, char, only):
         calls.append((cells[0].name, tuple(corner_names), workers, settings.name, Path(char).name, only))
-        return [{"transients": 51, "seconds": seconds[settings.name]}]
+        taken = seconds[settings.name].pop(0)
+        return [{"transients": 51, "seconds": taken + 0.5, "transient_seconds": taken}]
     return run
 
 
-def test_cost_times_the_fixed_step_then_the_adaptive_one_on_one_core_and_prints_their_ratio(monkeypatch, capsys):
+@pytest.mark.parametrize("fixed, adaptive", [([20.0, 22.0, 21.0], [9.0, 9.5, 10.0]),
+                                             ([22.0, 21.0, 20.0], [10.0, 9.5, 9.0])])
+def test_cost_takes_the_least_of_turns_of_both_steps_on_one_core_and_prints_their_ratio(monkeypatch, capsys, fixed,
+                                                                                       adaptive):
     calls = []
-    monkeypatch.setattr(characterise, "characterise", _fake_characterise({"fixed": 20.0, "adaptive": 9.0}, calls))
+    monkeypatch.setattr(characterise, "characterise",
+                        _fake_characterise({"fixed": fixed, "adaptive": adaptive}, calls))
     assert cli.main(["cost", "--corner", "tt"]) == 0
     assert calls == [("um_fa_gla_1", ("tt",), 1, "fixed", "fixed", "CI_A0_B1"),
-                     ("um_fa_gla_1", ("tt",), 1, "adaptive", "adaptive", "CI_A0_B1")]
+                     ("um_fa_gla_1", ("tt",), 1, "adaptive", "adaptive", "CI_A0_B1")] * 3
     printed = capsys.readouterr().out
     assert "fixed step: 51 transients in 20.00 core-seconds, 0.392 s each" in printed
     assert "adaptive step: 51 transients in 9.00 core-seconds, 0.176 s each" in printed

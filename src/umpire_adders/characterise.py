@@ -59,7 +59,7 @@ FIXED = Settings("fixed", (PROBE_STEP, FINE_STEP))
 # ten times finer than FIXED, which the reference comparison holds every table to
 REFERENCE = dataclasses.replace(FIXED, name="reference", refine=10.0)
 # the step that the local truncation error chooses, with a charge tolerance that a femtofarad node can meet
-ADAPTIVE = Settings("adaptive", (0.1, 0.01), settle_share=4.0, options=(("chgtol", "1e-18"), ("trtol", "0.5")),
+ADAPTIVE = Settings("adaptive", (0.1, 0.1), settle_share=4.0, options=(("chgtol", "1e-17"), ("trtol", "0.5")),
                     reparse=False)
 SETTINGS = {item.name: item for item in (ADAPTIVE, FIXED, REFERENCE)}
 
@@ -551,7 +551,8 @@ def summary(plan, swept, charges, leakage):
     plan.seconds += leakage["seconds"]
     return {"cell": cell.name, "corner": item.name, "process": item.process, "vdd": item.vdd, "temp": item.temp,
             "slews": list(SLEWS), "loads": list(LOADS), "timing": timing, "capacitance": capacitance,
-            "leakage": leakage_power, "transients": plan.transients, "seconds": round(plan.seconds, 2)}
+            "leakage": leakage_power, "transients": plan.transients, "seconds": round(plan.seconds, 2),
+            "transient_seconds": round(plan.seconds - leakage["seconds"], 2)}
 
 
 def write(result, char=ROOT / "build" / "char"):
@@ -587,14 +588,24 @@ class Cost:
         return self.seconds / self.transients
 
 
-def arc_cost(corner_name, build=ROOT / "build", order=(FIXED, ADAPTIVE)):
-    """Core-seconds of the cost arc's probes, operating points and sweep under each settings, one process at a time."""
-    cell = cell_named(COST_CELL)
-    found = []
-    for settings in order:
-        char = build / "char" / "cost" / settings.name
-        (result,) = characterise([cell], [corner_name], build=build, workers=1, settings=settings, char=char,
-                                 only=COST_ARC)
-        found.append(Cost(settings.name, result["transients"], result["seconds"]))
-    return found
+COST_ROUNDS = 3
 
+
+def arc_cost(corner_name, build=ROOT / "build", order=(FIXED, ADAPTIVE), rounds=COST_ROUNDS):
+    """Core-seconds of the cost arc's transients under each settings, one process at a time.
+
+    The settings take turns for a number of rounds, and each keeps its least time, because the
+    speed of one core on a shared machine drifts by a fifth or more within a minute. The operating
+    points of the leakage run with every arc but are no transient, so their time is left out.
+    """
+    cell = cell_named(COST_CELL)
+    least = {}
+    for _ in range(rounds):
+        for settings in order:
+            char = build / "char" / "cost" / settings.name
+            (result,) = characterise([cell], [corner_name], build=build, workers=1, settings=settings, char=char,
+                                     only=COST_ARC)
+            found = Cost(settings.name, result["transients"], result["transient_seconds"])
+            if settings.name not in least or found.seconds < least[settings.name].seconds:
+                least[settings.name] = found
+    return [least[settings.name] for settings in order]

@@ -112,7 +112,8 @@ def cost(args):
     build = rules.ROOT / "build"
     for name in args.corner:
         old, new = characterise.arc_cost(name, build)
-        print(f"{characterise.COST_CELL} arc {characterise.COST_ARC} at {name}:")
+        print(f"{characterise.COST_CELL} arc {characterise.COST_ARC} at {name}, the least of"
+              f" {characterise.COST_ROUNDS} runs of each step, taken in turn, without the operating points:")
         for found in (old, new):
             print(f"  {found.settings} step: {found.transients} transients in {found.seconds:.2f} core-seconds,"
                   f" {found.each:.3f} s each")
