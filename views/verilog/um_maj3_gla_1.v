@@ -15,9 +15,9 @@ module um_maj3_gla_1 (X, A, B, C);
     if (!A & C) (B +=> X) = (0.372, 0.388);
     if (A & !C) (B +=> X) = (0.372, 0.388);
     ifnone (B +=> X) = (0.372, 0.388);
-    if (!A & B) (C +=> X) = (0.373, 0.389);
-    if (A & !B) (C +=> X) = (0.373, 0.389);
-    ifnone (C +=> X) = (0.373, 0.389);
+    if (!A & B) (C +=> X) = (0.372, 0.389);
+    if (A & !B) (C +=> X) = (0.372, 0.389);
+    ifnone (C +=> X) = (0.372, 0.389);
   endspecify
 endmodule
 `endcelldefine
