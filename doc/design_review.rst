@@ -39,7 +39,7 @@ Findings
      - One transient costs more than the plan assumed, so characterisation overruns its row.
      - major
      - 50 core-minutes for characterisation, with the cost of a transient measured and logged.
-     - ``umpire-adders characterise`` prints the transients and core-seconds of every cell and corner, and ``umpire-adders cost`` times one transient of 28 extracted transistors at tt and ss. The budget document gives both, with the run that made them.
+     - ``umpire-adders characterise`` prints the transients and core-seconds of every cell and corner, and ``umpire-adders cost`` times the 51 transients of um_fa_gla_1's arc from CI with A low and B high (26 extracted transistors) at tt and ss with the fixed step of the library before and with its adaptive step, in turns on one core, and prints the ratio. Its run at commit 935e48f gave 0.359 at tt and 0.322 at ss. The budget document gives both commands' figures and the projection to the ten cells of the core, each with the run that made it.
    * - R6
      - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
      - major
@@ -134,7 +134,7 @@ Findings
      - Characterisation of ten cells overruns its budget.
      - major
      - The cost of a transient falls by at least a third, with every table held against a fine-step reference.
-     - Not built yet; the cheaper transient is the next part of the work.
+     - The adaptive step of the document "Characterisation", section "Time step", and ``make compare-reference``, which holds every delay, slew, energy and capacitance of the four cells at tt and ss to a run with a step ten times finer than the fixed one (``make characterise-reference``). Its run at commit 935e48f (``runs/reference_comparison.txt``) found every delay, slew and capacitance within its tolerance and 149 small energies of the GLA cells at slow input edges outside it, by at most 0.035 fJ, which the miss rows reference_energy_fa_gla and reference_energy_maj3_gla list. The libraries of the fixed step had 260 delays and 3910 energies outside. Signoff's liberty and arcs checks judge the new libraries at both corners.
    * - R25
      - Mismatch was judged only at 25 C, where the margin is widest.
      - major
@@ -144,7 +144,7 @@ Findings
      - A third off the transient does not close the CI budget.
      - major
      - The transient's cost falls by half, measured as a ratio in one run.
-     - Not built yet, with R24.
+     - ``umpire-adders cost`` at commit 935e48f, whose ratios of 0.359 at tt and 0.322 at ss come from one run at both corners, and the projection of the budget document, which puts the ten cells of the core at 27 to 31 core-minutes at two corners at the costs of two two-core runs of commit 6804c9e, about 37 at the load of the two-core run at review, and about 52, past the row's 50, at that of the slowest two-core run so far. The reference comparison of R24 holds the tables that the cheaper transient writes.
    * - R27
      - DRC size cases could not join the main configuration without LVS, Liberty and a place in the tour block.
      - major
