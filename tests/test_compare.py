@@ -111,6 +111,11 @@ def test_garbled_library_fails(tmp_path, old, new):
         _compare(tmp_path, old, new)
 
 
+def test_missing_capacitance_fails(tmp_path):
+    with pytest.raises(CompareError, match="has no capacitance"):
+        _compare(tmp_path, "      capacitance : 0.0025;\n", "")
+
+
 def test_missing_reference_fails_on_the_command_line(tmp_path, capsys):
     assert cli.main(["compare-reference", "--lib", str(tmp_path), "--reference", str(tmp_path / "absent")]) == 1
     assert "no Liberty file" in capsys.readouterr().err

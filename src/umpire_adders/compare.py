@@ -10,6 +10,7 @@ TIME_SHARE = 0.01
 TIME_FLOOR = 0.0005
 SHARE = 0.02
 KINDS = ("delay", "slew", "energy", "capacitance")
+UNITS = {"delay": "ns", "slew": "ns", "energy": "pJ", "capacitance": "pF"}
 TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 POWER_TABLES = {"rise_power": "energy", "fall_power": "energy"}
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -42,7 +43,7 @@ class Entry:
         return difference / self.tolerance
 
     def describe(self):
-        unit = {"delay": "ns", "slew": "ns", "energy": "pJ", "capacitance": "pF"}[self.kind]
+        unit = UNITS[self.kind]
         return (f"{self.where}: {self.value:.6g} against {self.reference:.6g} {unit},"
                 f" {self.share * 100:.0f}% of the tolerance")
 
@@ -107,10 +108,8 @@ def _groups(pin, other, kind, tables, where, what):
 def _capacitances(pin, other, where, what):
     entries = []
     for name in CAPACITANCES:
-        for group in (pin, other):
-            if name not in group.attributes:
-                raise CompareError(f"{what}: {where} has no {name} in one of the libraries")
-        value, reference = _numbers([pin.attributes[name], other.attributes[name]], f"{what}: {where} {name}")
+        value = liberty.attribute(pin, name, f"{what}: {where}")
+        reference = liberty.attribute(other, name, f"the reference: {where}")
         entries.append(Entry("capacitance", f"{where} {name}", value, reference))
     for name in RANGES:
         for group in (pin, other):
@@ -176,7 +175,7 @@ class Group:
     smallest_reference: float
 
     def describe(self):
-        unit = {"delay": "ns", "slew": "ns", "energy": "pJ", "capacitance": "pF"}[self.kind]
+        unit = UNITS[self.kind]
         difference = abs(self.largest.value - self.largest.reference)
         return (f"{self.pin} {self.kind}: {self.count} entries, the largest difference {difference:.3g} {unit}"
                 f" ({self.largest.where}), the least reference {self.smallest_reference:.3g} {unit} in size")
