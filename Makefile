@@ -6,15 +6,18 @@ PYTHON := $(VENV)/bin/python
 TOOL := PYTHONPATH=src $(PYTHON) -m umpire_adders.cli
 SIGNOFF := signoff/umpire.toml
 
-.PHONY: all install gds extract characterise characterise-reference compare-reference views update-views tour tour-carry fa-area size-chain size-chain-hampel size drc-cases test test-rules pytest signoff clean
+.PHONY: all install gds extract characterise characterise-reference compare-reference views update-views datasheets levels tour tour-carry fa-area size-chain size-chain-hampel size drc-cases test test-rules pytest signoff clean
 
-all: views extract characterise tour
+all: views extract characterise tour datasheets
 
 install: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk==1.0.2" "klayout>=0.30" "pytest==9.2.0"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "gdstk==1.0.2" "klayout==0.30.12" "pytest==9.2.0" \
+		"docutils==0.19" "matplotlib==3.10.8" "contourpy==1.3.3" "cycler==0.12.1" "fonttools==4.69.1" \
+		"kiwisolver==1.5.1" "numpy==2.4.6" "packaging==26.4" "pillow==13.0.0" "pyparsing==3.3.2" \
+		"python-dateutil==2.9.0.post0" "six==1.17.0"
 	touch $@
 
 # cells to draw, every one when empty
@@ -58,6 +61,19 @@ update-views: views characterise
 	cp build/lib/*.lib views/lib/
 	$(TOOL) verilog
 	cp build/verilog/*.v views/verilog/
+	$(MAKE) --no-print-directory datasheets
+	mkdir -p doc/cells
+	cp build/datasheets/cells/* doc/cells/
+
+# One page for every cell of the library, from the committed views, the built GDS and the committed levels
+# tables, written to build/datasheets/cells and rendered to HTML in build/datasheets/html. It never simulates.
+datasheets: extract
+	$(TOOL) datasheet --out build/datasheets/cells --html build/datasheets/html
+
+# The levels of Q, thresholds, margins and currents of each GLA cell at every point of its rows, from its
+# extracted netlist, into runs/levels_CELL.csv, which the datasheets read.
+levels: extract
+	$(TOOL) levels
 
 # The tour block is routed again only when a cell's GDS, LEF or Liberty, or the block itself, has changed.
 # The draw step leaves an unchanged GDS untouched, so a second make finds the route up to date.

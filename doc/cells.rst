@@ -67,6 +67,22 @@ Running ``extract_fa`` before ``abc``, as the platform does when it maps adders 
 
 The sg13g2_stdcell figures come from ``make fa-area`` on the tree of commit 10bc84e, which ran Yosys 0.69 against revision 0.1.4 of the kit's typical sg13g2_stdcell Liberty (1.20 V, 25 C). An earlier run of the same script with its Liberty path pointed at revision 0.1.3, which the platform carries, gave the same cells with and without ``extract_fa``.
 
+``make fa-area`` also writes ``runs/fa_bit.csv``, which the datasheets read. For the bit mapped without ``extract_fa``, it holds the area and cells above, the CI to CO delay at every point of the library's 7 by 7 grid of input transition on ci and load on co, and the rise and fall capacitance of each input. OpenSTA times the mapped netlist against the same typical Liberty with no wire load, with the input transition set on ci alone and a zero input transition on a and b. The delay is the arrival at co of the worse CI edge. The capacitance of an input is the sum of the rise_capacitance, or of the fall_capacitance, of the kit pins on its net. The second line of the file names the Liberty under ``$PDK_ROOT`` with its SHA-256 digest, and the script leaves the file as it was when a tool fails or a figure cannot be read.
+
+.. list-table:: Carry delay and CI capacitance of the sg13g2_stdcell bit
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - CI to CO delay at 0.0966 ns on ci and 0.0234 pF on co
+     - 262.02 ps
+   * - rise capacitance of ci
+     - 11.6531 fF
+   * - fall capacitance of ci
+     - 11.6997 fF
+
+The worse edge is a rising CI, whose path runs through A1 of the sg13g2_a21oi_1 and B of the second sg13g2_nor2_1. OpenSTA loads an internal net with the upper end of each kit pin's capacitance range rather than with its rise_capacitance or fall_capacitance, which puts this delay 0.8% above a calculation with the latter. ``tests/test_fa_bit.py`` holds the delay at this point within 2% to a calculation from the kit's tables that the test writes out. The figures come from ``make fa-area`` on the working tree after commit f82d310, which ran Yosys 0.69 and OpenSTA 3.1.0 against revision 0.1.4 of the kit's typical Liberty.
+
 Mirror adder
 ------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, findings R22 to R24 on the first drawn cells, and R25 to R29 on those changes, with the change to the plan that each of them brought. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
+The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, findings R22 to R24 on the first drawn cells, R25 to R29 on those changes, and R30 to R36 on the work that follows them, with the change to the plan that each of them brought. Of R30 to R36, the table gives R31 and R35, whose part (the datasheets) is built, and the others get their rows with their parts. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
 
 Findings
 --------
@@ -160,6 +160,16 @@ Findings
      - minor
      - The cap stays at the corners' own temperatures, the per-width row holds at every point, and the aim applies at tt 125 C.
      - ``test_current_cap_holds_at_the_corners_only`` and ``test_the_aim_comes_before_the_delay`` in ``tests/test_sizing.py``, and the columns idd_max_ua, idd_per_width_max and idd_per_width_aim of ``runs/gla_sizing.csv``.
+   * - R31
+     - The datasheets read the report of the last sign-off run and named commits, so they could not be rebuilt in CI.
+     - blocker
+     - The pages are built from files that exist before sign-off, name each source's content hash and command, and read a committed levels table whose netlist hash is tested.
+     - ``umpire-adders datasheet`` (``make datasheets``, part of ``make all``) reads only the CDL, the committed LEF and Liberty, the built GDS, ``runs/levels_CELL.csv`` of the GLA cells, ``runs/fa_bit.csv`` and the specification. ``test_committed_table_names_the_extracted_netlist`` in ``tests/test_levels_table.py`` holds each levels table's hash to ``build/extracted/CELL.spice``, the generator refuses a table of another netlist (``test_levels_table_of_another_netlist_fails``), and ``test_two_builds_give_the_same_bytes`` builds a page twice. The [[rebuilt]] entries of ``signoff/umpire.toml`` compare ``doc/cells`` with ``build/datasheets/cells``, pages and pictures alike.
+   * - R35
+     - The listed content of a page came to about 64 table rows before its pictures, against about 58 lines on A4, under a bound that could not fail.
+     - major
+     - The bound is stated once from A4 at 10 pt with 20 mm margins, each picture counted by its height, and every page is held to it. The page selects, and cites the full tables.
+     - The page model of the document "Datasheets", section "Page bound", and ``test_every_committed_page_fits_one_a4_page``, with ``test_page_of_58_lines_fits_and_one_more_does_not``, ``test_picture_counts_its_height`` and ``test_long_paragraph_and_wide_table_wrap`` in ``tests/test_datasheet.py``. The generator refuses a page past the bound. The committed pages fill 57 lines (um_fa_gla_1), 52 (um_maj3_gla_1), 47.5 (um_fa_hampel_1) and 46.5 (um_fa_mirror_1).
 
 Cases of the second review
 --------------------------

@@ -85,6 +85,29 @@ The adder's ground-return transient uses Gear integration. With ngspice's defaul
 
 The unit tests of the bench give margins of 25.1 mV and 24.9 mV and currents of 5.801 uA/um and 5.799 uA/um, outputs 1 mV inside and outside the 10% band, the least margin and the largest current in both orders, and a missing, garbled or non-crossing ngspice output, which must fail.
 
+Levels table
+------------
+
+``umpire-adders levels`` runs the levels bench of each GLA cell on its extracted netlist at the points and seeds at which the cell's rows are judged, stretch rows included, and writes ``runs/levels_um_fa_gla_1.csv`` and ``runs/levels_um_maj3_gla_1.csv``. A row without samples gives a line at each corner, or at the corners it names, with the temperatures and supplies of its ``at`` table in place of the corner's own. A row with samples gives a line at tt, or at the corners it names, for each of the sizing loop's seeds 1001 to 1030 with the kit's mismatch models. These are not sign-off's seeds, so the sample lines differ from the mismatch figures above. Each cell has 97 lines, the seven nominal points of its rows followed by 30 samples at each of tt 25 C, -40 C and 125 C.
+
+.. list-table:: Columns of a levels table
+   :header-rows: 1
+
+   * - column
+     - content
+   * - process, vdd_v, temp_c
+     - the point
+   * - seed
+     - the mismatch seed, empty at a nominal point
+   * - rows
+     - the rows that the line serves, separated by spaces
+   * - the remaining columns
+     - the figures that the bench prints, in its order and to its printed digits
+
+The second line of the file names the netlist and the sha256 of its bytes. A test holds that hash to the netlist that the build extracts, so the table must be written again whenever the cell changes. The command writes a table only after all of its runs have succeeded, and two runs on one netlist give identical files.
+
+The committed tables were written by ``umpire-adders levels --jobs 4`` on the extracted netlists of the tree at commit f82d310, which took about 35 s for both cells. Their nominal lines agree to the printed digit with the tables of the document "Sizing of the GLA adder", section "Levels at every point", and with the figures of um_maj3_gla_1 above.
+
 Fault
 -----
 

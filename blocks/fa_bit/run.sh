@@ -1,18 +1,19 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+report=$(realpath -m "${FA_BIT_REPORT:-$(dirname "$0")/../../runs/fa_bit.csv}")
 cd "$(dirname "$0")/../.."
 out=build/fa_bit
 platform=${FLOW_HOME:?FLOW_HOME is not set}/platforms/ihp-sg13g2
 liberty=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-for tool in yosys make python3; do
+for tool in yosys sta make python3; do
   if ! command -v "$tool" >/dev/null; then
     echo "run.sh: $tool is not on the path" >&2
     exit 1
   fi
 done
-for file in "$liberty" "$platform/config.mk" "$FLOW_HOME/scripts/abc_speed.script" \
+for file in "$liberty" blocks/fa_bit/carry.tcl "$platform/config.mk" "$FLOW_HOME/scripts/abc_speed.script" \
     "$FLOW_HOME/platforms/common/lcu_kogge_stone.v"; do
   if [[ ! -f $file ]]; then
     echo "run.sh: $file is missing" >&2
@@ -68,3 +69,18 @@ for variant in ("plain", "extract_fa"):
     listing = ", ".join(f"{count} {name}" for name, count in sorted(cells.items()))
     print(f"{variant:<10} {area:8.4f} um2  {listing}")
 PYTHON
+
+# carry delay over the grid from OpenSTA and input capacitance from the Liberty, for the plain mapping
+if ! FA_BIT_LIBERTY=$liberty FA_BIT_NETLIST=$out/plain.v FA_BIT_DELAYS=$out/plain.carry.csv \
+    sta -no_init -no_splash -exit blocks/fa_bit/carry.tcl >"$out/plain.sta.log" 2>&1; then
+  cat "$out/plain.sta.log" >&2
+  echo "run.sh: sta failed on $out/plain.v" >&2
+  exit 1
+fi
+
+partial=$(mktemp "$report.XXXXXX")
+trap 'rm -f "$partial"' EXIT
+PYTHONPATH=src python3 -m umpire_adders.fa_bit --liberty "$liberty" --pdk-root "$PDK_ROOT" \
+  --stat "$out/plain.stat.json" --netlist "$out/plain.v" --delays "$out/plain.carry.csv" --out "$partial"
+chmod 644 "$partial"
+mv "$partial" "$report"

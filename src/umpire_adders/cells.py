@@ -14,13 +14,15 @@ class CellError(Exception):
 
 @dataclass(frozen=True)
 class Cell:
-    """A library cell: its ports in schematic order, and each output as a Verilog expression."""
+    """A library cell: its ports in schematic order, each output as a Verilog expression, and the input
+    and output of its carry arc, the one that a chain of the cell ripples through."""
 
     name: str
     inputs: tuple
     outputs: dict
     footprint: str
     description: str
+    carry: tuple = ()
 
     @property
     def ports(self):
@@ -56,13 +58,14 @@ MAJ3 = "(A & B) | (A & C) | (B & C)"
 LIBRARY = {
     cell.name: cell for cell in [
         Cell("um_fa_gla_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
-             "um_fa_gla", "full adder from a quaternary ganged node"),
+             "um_fa_gla", "full adder from a quaternary ganged node", ("CI", "CO")),
         Cell("um_fa_mirror_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
-             "um_fa_mirror", "full adder with mirrored pull-up and pull-down networks"),
+             "um_fa_mirror", "full adder with mirrored pull-up and pull-down networks", ("CI", "CO")),
         Cell("um_fa_hampel_1", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
-             "um_fa_hampel", "full adder with complementary series-parallel pull-up and pull-down networks"),
+             "um_fa_hampel", "full adder with complementary series-parallel pull-up and pull-down networks",
+             ("CI", "CO")),
         Cell("um_maj3_gla_1", ("A", "B", "C"), {"X": MAJ3}, "um_maj3_gla",
-             "3-input majority from a quaternary ganged node"),
+             "3-input majority from a quaternary ganged node", ("C", "X")),
     ]
 }
 

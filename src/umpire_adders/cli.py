@@ -6,7 +6,8 @@ import sys
 from datetime import date
 from pathlib import Path
 
-from . import capacitance, cases, cdl, cells, chain, characterise, compare, generators, layout, lef, liberty, rules, screen, sizing, template, verilog
+from . import (capacitance, cases, cdl, cells, chain, characterise, compare, datasheet, generators, layout, lef, levels_table,
+               liberty, rules, screen, sizing, template, verilog)
 
 SIGNOFF_CONFIG = "signoff/umpire.toml"
 
@@ -17,7 +18,7 @@ class ToolError(Exception):
 
 ERRORS = (rules.RuleError, cases.CaseError, cdl.CdlError, cells.CellError, lef.LefError, layout.LayoutError,
           liberty.LibertyError, screen.ScreenError, sizing.SizingError, ToolError, capacitance.CapacitanceError,
-          compare.CompareError,
+          compare.CompareError, levels_table.LevelsTableError, datasheet.DatasheetError,
           *characterise.ERRORS)
 TYPICAL = "tt"
 
@@ -220,6 +221,18 @@ def size(args):
     return 0
 
 
+def levels_tables(args):
+    for name in args.cells or list(levels_table.BENCHES):
+        table = levels_table.write(name, args.out, workers=args.jobs)
+        print(f"wrote {Path(args.out) / f'levels_{name}.csv'}: {len(table.lines)} lines")
+
+
+def datasheets(args):
+    chosen = [cells.get(name) for name in args.cells] if args.cells else datasheet.library_cells()
+    for page in datasheet.build(chosen, args.out, args.html):
+        print(f"wrote {Path(args.out) / (page.cell + '.rst')}: {datasheet.page_lines(page.text):g} lines")
+
+
 def draw_cases(args):
     table = rules.RuleTable.load()
     row = template.build(table)
@@ -331,6 +344,16 @@ def main(argv=None):
     command.add_argument("--write", action="store_true",
                          help="write the chosen sizes, or the nearest trial's, into the committed schematic")
     command.set_defaults(run=size)
+    command = commands.add_parser("levels", help="tabulate the levels bench of the GLA cells at their rows' points and seeds")
+    command.add_argument("cells", nargs="*", help="the cells (default: every GLA cell)")
+    command.add_argument("--out", default="runs")
+    command.add_argument("--jobs", type=int, default=None, help="runs at once (default: the cores)")
+    command.set_defaults(run=levels_tables)
+    command = commands.add_parser("datasheet", help="write a one-page datasheet of every cell from its committed views")
+    command.add_argument("cells", nargs="*", help="the cells (default: every cell of the sign-off configuration)")
+    command.add_argument("--out", default="build/datasheets/cells")
+    command.add_argument("--html", help="a folder to render each page into as HTML")
+    command.set_defaults(run=datasheets)
     command = commands.add_parser("input-caps", help="tabulate the adders' input capacitance against um_fa_hampel_1")
     command.add_argument("--lib", help="the Liberty to read (default: the committed typical one)")
     command.set_defaults(run=input_caps)
