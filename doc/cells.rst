@@ -81,7 +81,7 @@ The sg13g2_stdcell figures come from ``make fa-area`` on the tree of commit 10bc
    * - fall capacitance of ci
      - 11.6997 fF
 
-The worse edge is a rising CI, whose path runs through A1 of the sg13g2_a21oi_1 and B of the second sg13g2_nor2_1. OpenSTA loads an internal net with the upper end of each kit pin's capacitance range rather than with its rise_capacitance or fall_capacitance, which puts this delay 0.8% above a calculation with the latter. ``tests/test_fa_bit.py`` holds the delay at this point within 2% to a calculation from the kit's tables that the test writes out. The figures come from ``make fa-area`` on the working tree after commit f82d310, which ran Yosys 0.69 and OpenSTA 3.1.0 against revision 0.1.4 of the kit's typical Liberty.
+The worse edge is a rising CI, whose path runs through A1 of the sg13g2_a21oi_1 and B of the second sg13g2_nor2_1. OpenSTA loads an internal net with the upper end of each kit pin's capacitance range rather than with its rise_capacitance or fall_capacitance, which puts this delay 0.8% above a calculation with the latter. ``tests/test_fa_bit.py`` holds the delay at this point within 2% to a calculation from the kit's tables that the test writes out. The figures come from ``make fa-area`` on the tree of commit 4d7db2a, which ran Yosys 0.69 and OpenSTA 3.1.0 against revision 0.1.4 of the kit's typical Liberty.
 
 Mirror adder
 ------------

@@ -72,7 +72,7 @@ A page is one A4 page at 10 pt on 12.5 pt lines with 20 mm margins. The text are
    * - between two blocks
      - half a line
 
-The generator refuses a page of more than 58 lines and a picture of more than 100 kB. The pages built at the tree of this landing fill 57 lines for um_fa_gla_1, 52 for um_maj3_gla_1, 47.5 for um_fa_hampel_1 and 46.5 for um_fa_mirror_1 (``umpire-adders datasheet``).
+The generator refuses a page of more than 58 lines and a picture of more than 100 kB. The pages that ``make datasheets`` built in the two-core CI run of commit 4d7db2a, equal to the committed ones, fill 55.5 lines for um_fa_gla_1, 50.5 for um_maj3_gla_1, 46 for um_fa_hampel_1 and 45 for um_fa_mirror_1.
 
 Pictures
 --------
@@ -105,4 +105,4 @@ Checks
      - an operating point of the extracted netlist
      - 65.76 uW both, within 1%
 
-The same file tests the choices in both orders of unequal values (the slowest side state and edge, the worst leakage state, the least margin and the largest current of a row), the nearest grid point on a log scale, the edge energy's outputs, and the errors of a cell missing from the Liberty, a garbled table, a levels table of another netlist, a missing GDS and a garbled report of the kit's bit, each of which leaves the output folder as it was. The figures above come from those tests, run on the tree of this landing.
+The same file tests the choices in both orders of unequal values (the slowest side state and edge, the worst leakage state, the least margin and the largest current of a row), the nearest grid point on a log scale, the edge energy's outputs, and the errors of a cell missing from the Liberty, a garbled table, a levels table of another netlist, a missing GDS and a garbled report of the kit's bit, each of which leaves the output folder as it was. The figures above come from those tests on the tree of commit 4d7db2a, read from their values with a short script that was not committed, and the same tests passed in its two-core CI run.

@@ -169,7 +169,7 @@ Findings
      - The listed content of a page came to about 64 table rows before its pictures, against about 58 lines on A4, under a bound that could not fail.
      - major
      - The bound is stated once from A4 at 10 pt with 20 mm margins, each picture counted by its height, and every page is held to it. The page selects, and cites the full tables.
-     - The page model of the document "Datasheets", section "Page bound", and ``test_every_committed_page_fits_one_a4_page``, with ``test_page_of_58_lines_fits_and_one_more_does_not``, ``test_picture_counts_its_height`` and ``test_long_paragraph_and_wide_table_wrap`` in ``tests/test_datasheet.py``. The generator refuses a page past the bound. The committed pages fill 57 lines (um_fa_gla_1), 52 (um_maj3_gla_1), 47.5 (um_fa_hampel_1) and 46.5 (um_fa_mirror_1).
+     - The page model of the document "Datasheets", section "Page bound", and ``test_every_committed_page_fits_one_a4_page``, with ``test_page_of_58_lines_fits_and_one_more_does_not``, ``test_picture_counts_its_height`` and ``test_long_paragraph_and_wide_table_wrap`` in ``tests/test_datasheet.py``. The generator refuses a page past the bound. The pages of commit 4d7db2a fill 55.5 lines (um_fa_gla_1), 50.5 (um_maj3_gla_1), 46 (um_fa_hampel_1) and 45 (um_fa_mirror_1).
 
 Cases of the second review
 --------------------------

@@ -106,7 +106,7 @@ Levels table
 
 The second line of the file names the netlist and the sha256 of its bytes. A test holds that hash to the netlist that the build extracts, so the table must be written again whenever the cell changes. The command writes a table only after all of its runs have succeeded, and two runs on one netlist give identical files.
 
-The committed tables were written by ``umpire-adders levels --jobs 4`` on the extracted netlists of the tree at commit f82d310, which took about 35 s for both cells. Their nominal lines agree to the printed digit with the tables of the document "Sizing of the GLA adder", section "Levels at every point", and with the figures of um_maj3_gla_1 above.
+The committed tables were written by ``umpire-adders levels --jobs 4`` on the extracted netlists of the tree at commit f82d310, whose cells commit 4d7db2a keeps, and took about 35 s for both cells. Their nominal lines agree to the printed digit with the tables of the document "Sizing of the GLA adder", section "Levels at every point", and with the figures of um_maj3_gla_1 above.
 
 Fault
 -----

@@ -472,10 +472,6 @@ def list_table(title, header, rows):
     return "\n".join(lines)
 
 
-def _sources_key(*keys):
-    return "[" + ", ".join(keys) + "]"
-
-
 # pictures
 
 def layout_png(gds, cell_name, width_um, height_um, folder):
@@ -702,14 +698,6 @@ def build_page(cell, root=rules.ROOT):
     blocks.append(list_table(f"Sources, the first {HASH_DIGITS} digits of their SHA-256 and what made them (full tables in T"
                              f" and S)", None, rows))
     return Page(name, "\n\n".join(blocks) + "\n", pictures)
-
-
-def _own_point(lines, corner):
-    for line in lines:
-        if (line["process"], line["seed"]) == (corner.process, None) and abs(line["vdd"] - corner.vdd) < 1e-9 \
-                and abs(line["temp"] - corner.temp) < 1e-9:
-            return line
-    raise DatasheetError(f"the levels table has no line at {corner.name} {corner.vdd:g} V {corner.temp:g} C")
 
 
 def _comparison(cell, view, middle, sources):
