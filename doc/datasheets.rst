@@ -49,7 +49,7 @@ Timing is given for every pin pair at three points of the Liberty grid: the smal
 
 The leakage is that of the worst input state at each corner. The switching energy is that of an edge on the carry input in the slowest side state at the middle point, summed over every output that the edge moves. The characteriser splits an edge's energy evenly among those outputs and subtracts the loads' CV², so the sum is the energy inside the cell.
 
-A GLA cell's page gives each row of the specification that the levels table measures at its binding line, the line nearest the row's limit (the least value of a min row, the largest of a max row, the first line on a tie), with the levels q0 to q3 and the least margin there. Rows of output errors that find no wrong output anywhere are named in one sentence instead. The mismatch samples of the table use the sizing loop's seeds 1001 to 1030, so they differ from sign-off's. A static full adder's page compares its area, carry delay and input capacitance at tt at the middle point with um_fa_gla_1 and with the bit that Yosys maps to sg13g2_stdcell alone. The majority cell's comparison with the kit's gates for its function comes with the script that maps every function of the library to the kit's gates.
+A GLA cell's page gives each row of the specification that the levels table measures at its binding line, the line nearest the row's limit (the least value of a min row, the largest of a max row, the first line on a tie), with the levels q0 to q3 and the least margin there. Rows of output errors that find no wrong output anywhere are named in one sentence instead. The mismatch samples of the table use the sizing loop's seeds 1001 to 1030, so they differ from sign-off's. A static full adder's page compares its area, carry delay and input capacitance at tt at the middle point with um_fa_gla_1 and with the bit that Yosys maps to sg13g2_stdcell alone. The majority cell's comparison with the kit's gates for its function comes with the script that maps every function of the library to the kit's gates. The GLA adder's own page gives no comparison table, because a third table of rows would take it past the page bound, so its comparison with the kit's bit stands on the pages of the static adders.
 
 The full tables are in the Liberty files, and the levels of every state at every point of um_fa_gla_1 in the document "Sizing of the GLA adder", section "Levels at every point", which the pages cite.
 
