@@ -260,7 +260,7 @@ def _root(tmp_path, names=(MIRROR, ADDER)):
     for name in names:
         files += [f"cells/{name}.cdl", f"views/lef/{name}.lef", f"build/gds/{name}.gds",
                   f"build/extracted/{name}.spice"]
-        if name in datasheet.levels.GANGED:
+        if name in datasheet.levels_table.BENCHES:
             files.append(f"runs/levels_{name}.csv")
     for item in files:
         (root / item).parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl, cells, characterise, fa_bit, lef, levels_table, liberty, rules, template
-from .benches import levels
 from .liberty import LibertyError
 
 GENERATOR = "umpire-adders datasheet"
@@ -553,7 +552,7 @@ def build_page(cell, root=rules.ROOT):
     if not cell.carry:
         raise DatasheetError(f"{name} names no carry arc")
     corners = characterise.corners()
-    gla = name in levels.GANGED
+    gla = name in levels_table.BENCHES
     sources = Sources(Path(root))
     schematic = sources.add("C", f"cells/{name}.cdl", "written schematic")
     lef_path = sources.add("F", f"views/lef/{name}.lef", "make update-views")

@@ -129,6 +129,9 @@ def read_report(path):
                   capacitance=capacitance, carry=carry)
 
 
+# The project's Liberty reader takes about a minute on the kit's 1.7 MB file, so a pin's
+# capacitance is read from its cell and pin groups alone.
+
 def _closing_brace(text, opening):
     depth = 0
     for match in re.compile(r"[{}]").finditer(text, opening):
