@@ -1,5 +1,6 @@
 * um_fa_gla_1 at the sizes it was first drawn at (tt 25 C and ss 125 C alone), where `make size`
-* starts the sizing loop
+* starts the sizing loop. INV_d's NMOS, first drawn as one device 1.50 um long, is the stack of two
+* devices in series that the cell now has, each half that length.
 .SUBCKT um_fa_gla_1 A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
 MNA Q A VSS VSS sg13_lv_nmos w=0.15u l=0.92u
@@ -10,7 +11,8 @@ MNC Q CI VSS VSS sg13_lv_nmos w=0.15u l=0.92u
 MPC Q CI VDD VDD sg13_lv_pmos w=0.16u l=0.27u
 MNX Q Q VSS VSS sg13_lv_nmos w=0.44u l=0.22u
 MPX Q Q VDD VDD sg13_lv_pmos w=0.61u l=0.13u
-MND D Q VSS VSS sg13_lv_nmos w=0.15u l=1.50u
+MND1 DN Q VSS VSS sg13_lv_nmos w=0.15u l=0.75u
+MND2 D Q DN VSS sg13_lv_nmos w=0.15u l=0.75u
 MPD D Q VDD VDD sg13_lv_pmos w=1.24u l=0.13u
 MNE E Q VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MPE E Q VDD VDD sg13_lv_pmos w=0.60u l=0.13u

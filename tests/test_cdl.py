@@ -104,11 +104,22 @@ def test_majority_is_restored_twice_after_inv_e():
 
 def test_adder_restores_co_from_en_and_forms_the_sum_from_f_d_and_en():
     schematic = cdl.load(cells.get("um_fa_gla_1").schematic)
-    assert len(schematic.devices) == 26
+    assert len(schematic.devices) == 27
     assert _inverter_input(schematic, "CO") == "EN"
     assert _inverter_input(schematic, "EN") == "E"
-    for decoded in ("D", "E", "F"):
+    for decoded in ("E", "F"):
         assert _inverter_input(schematic, decoded) == "Q"
+
+    # INV_d pulls D down through two equal NMOS in series, MND1 from VSS to DN and MND2 from DN to D
+    drivers = sorted(d.name for d in schematic.devices.values() if "D" in (d.drain, d.source))
+    assert drivers == ["MND2", "MPD"]
+    assert sorted(d.name for d in schematic.devices.values() if "DN" in (d.drain, d.source)) == ["MND1", "MND2"]
+    first, second, pull_up = (schematic.device(name) for name in ("MND1", "MND2", "MPD"))
+    assert (first.kind, second.kind, pull_up.kind) == ("nmos", "nmos", "pmos")
+    assert {first.drain, first.source} == {"VSS", "DN"} and {second.drain, second.source} == {"DN", "D"}
+    assert {pull_up.drain, pull_up.source} == {"D", "VDD"}
+    assert {first.gate, second.gate, pull_up.gate} == {"Q"}
+    assert (first.w_nm, first.l_nm) == (second.w_nm, second.l_nm)
     assert _inverter_input(schematic, "S") == "SN"
     on_q = [d for d in schematic.devices.values() if "Q" in (d.drain, d.source)]
     assert sorted(d.gate for d in on_q) == ["A", "A", "B", "B", "CI", "CI", "Q", "Q"]

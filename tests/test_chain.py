@@ -371,7 +371,7 @@ def test_extracted_chain_agrees_with_the_typical_liberty(cell, extracted):
 
 @pytest.mark.parametrize("cell", [
     pytest.param("um_fa_gla_1", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the GLA adder's rise and fall differ by 1% at its sizes of the sizing loop")),
+        strict=True, reason="listed miss: the GLA adder's rise and fall differ by 2% at its sizes of the sizing loop")),
     pytest.param("um_fa_mirror_1", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the mirror adder's rise and fall differ by 1%")),
     pytest.param("um_fa_hampel_1", marks=pytest.mark.xfail(

@@ -30,8 +30,8 @@ def test_bad_schematic_is_refused_in_one_line(monkeypatch, tmp_path, capsys, com
 
 @pytest.mark.parametrize("cell, case, line, message", [
     ("um_fa_gla_1", "fa_names", 2, "um_fa_gla_1 has no device MNF"),
-    ("um_fa_gla_1", "fa_nets", 16, "um_fa_gla_1: MNF joins FX and VSS, but its columns hold ['F', 'VSS']"),
-    ("um_fa_gla_1", "fa_wide", 14, "um_fa_gla_1: MNE is 2450 nm wide, outside the generator's range of 150 to 2400 nm"),
+    ("um_fa_gla_1", "fa_nets", 17, "um_fa_gla_1: MNF joins FX and VSS, but its columns hold ['F', 'VSS']"),
+    ("um_fa_gla_1", "fa_wide", 15, "um_fa_gla_1: MNE is 2450 nm wide, outside the generator's range of 150 to 2400 nm"),
     ("um_fa_mirror_1", "mirror_names", 2, "um_fa_mirror_1 has no device MNCCI"),
     ("um_fa_mirror_1", "mirror_nets", 7, "um_fa_mirror_1: MNCA2 joins NCX and VSS, but its columns hold ['NC2', 'VSS']"),
     ("um_fa_mirror_1", "mirror_wide", 11, "um_fa_mirror_1: MPCCI is 1300 nm wide; the row holds 1240 nm"),

@@ -109,19 +109,24 @@ def read_states(output, states):
 def lone_deck(entries):
     """Each entry's device alone, its drain behind its own ammeter on one swept node.
 
-    An entry is a device and its gate voltage, or None for a gate tied to the drain.
+    An entry is a device, or a series stack of devices from the drain to a rail, and its gate voltage,
+    or None for a gate tied to the drain.
     """
     lines = ["* lone devices with the drain swept", *spice.model_lines(PROCESS, VDD, TEMP),
              "vdrain drain 0 0", f"vsupply supply 0 {VDD}"]
-    for index, (device, gate) in enumerate(entries):
-        if device.source not in RAILS or device.bulk not in RAILS:
-            raise HandError(f"{device.name} has its source or bulk off the rails")
+    for index, (devices, gate) in enumerate(entries):
+        devices = devices if isinstance(devices, tuple) else (devices,)
+        last = devices[-1]
+        if last.source not in RAILS or any(device.bulk not in RAILS for device in devices):
+            raise HandError(f"{last.name} has its source or bulk off the rails")
         gate_node = f"d{index}" if gate is None else f"g{index}"
         lines.append(f"vm{index} drain d{index} 0")
         if gate is not None:
             lines.append(f"vg{index} g{index} 0 {gate:.9g}")
-        lines.append(f"x{index} d{index} {gate_node} {RAILS[device.source]} {RAILS[device.bulk]} "
-                     f"{device.model} w={device.w_nm}n l={device.l_nm}n")
+        nodes = [f"d{index}"] + [f"s{index}_{k}" for k in range(1, len(devices))] + [RAILS[last.source]]
+        for k, device in enumerate(devices):
+            lines.append(f"x{index}_{k} {nodes[k]} {gate_node} {nodes[k + 1]} {RAILS[device.bulk]} "
+                         f"{device.model} w={device.w_nm}n l={device.l_nm}n")
     lines += [".control",
               f"dc vdrain 0 {VDD} {STEP}",
               f"wrdata {TABLES} {' '.join(f'i(vm{index})' for index in range(len(entries)))}",
@@ -145,8 +150,9 @@ def read_tables(path, keys):
 
 
 def lone_tables(folder, schematic, keys):
-    """The drain current table of each (device name, gate voltage) key."""
-    entries = [(schematic.device(name), gate) for name, gate in keys]
+    """The drain current table of each (device name, gate voltage) key; a name of several devices
+    joined by spaces is a series stack from the drain to a rail."""
+    entries = [(tuple(schematic.device(part) for part in name.split()), gate) for name, gate in keys]
     spice.run(lone_deck(entries), folder)
     return read_tables(Path(folder) / TABLES, keys)
 
@@ -189,14 +195,34 @@ def on_ganged(schematic):
     return devices
 
 
+@dataclasses.dataclass(frozen=True)
+class Stack:
+    """Devices in series from a decoder output to a rail, named by their names joined by spaces."""
+
+    devices: tuple
+
+    @property
+    def name(self):
+        return " ".join(device.name for device in self.devices)
+
+
 def decoders(schematic):
-    """Each decoder output with its pull-down and pull-up, the devices driven from Q."""
+    """Each decoder output with its pull-down and pull-up, the devices driven from Q, each a stack of one
+    or more devices in series to its rail."""
+    driven = [device for device in schematic.devices.values() if device.gate == GANGED and device.drain != GANGED]
+    inner = {device.source for device in driven if device.source not in RAILS}
     found = {}
-    for device in schematic.devices.values():
-        if device.gate == GANGED and device.drain != GANGED:
-            found.setdefault(device.drain, {})[device.kind] = device
-    if any(sorted(pair) != ["nmos", "pmos"] for pair in found.values()):
-        raise HandError("a decoder is not one nmos and one pmos")
+    for net in dict.fromkeys(device.drain for device in driven if device.drain not in inner):
+        found[net] = {}
+        for kind in ("nmos", "pmos"):
+            chain, node = [], net
+            while node not in RAILS:
+                step = [device for device in driven if device.kind == kind and device.drain == node]
+                if len(step) != 1:
+                    raise HandError(f"decoder {net} has no single {kind} from {node} toward a rail")
+                chain.append(step[0])
+                node = step[0].source
+            found[net][kind] = Stack(tuple(chain))
     return found
 
 

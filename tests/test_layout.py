@@ -126,7 +126,9 @@ def _adder_with(tmp_path, device, old, new):
     ("MPF", "l=0.70u", "l=20.01u", "MPF is 20010 nm long, outside the generator's range of 130 to 20000 nm"),
     ("MNCO", "w=0.74u", "w=0.97u", "MNCO is 970 nm wide, outside the generator's range of 150 to 960 nm"),
     ("MPS", "l=0.13u", "l=0.51u", "MPS is 510 nm long, outside the generator's range of 130 to 500 nm"),
-    ("MND", "l=1.50u", "l=1.505u", "MND is 1505 nm long, not a multiple of 10 nm"),
+    ("MND2", "w=0.15u", "w=0.97u", "MND2 is 970 nm wide, outside the generator's range of 150 to 960 nm"),
+    ("MND1", "w=0.15u", "w=2.40u", "MND1 is 2400 nm wide, outside the generator's range of 150 to 960 nm"),
+    ("MND1", "l=0.75u", "l=0.755u", "MND1 is 755 nm long, not a multiple of 10 nm"),
     ("MNA", "w=0.15u", "w=1.003u", "MNA is 1003 nm wide, off the 5 nm grid"),
 ])
 def test_adder_refuses_a_size_outside_its_range(tmp_path, device, old, new, message):

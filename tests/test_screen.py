@@ -1,7 +1,7 @@
 import pytest
 
-from umpire_adders import cli, screen
-from umpire_adders.screen import Transfer
+from umpire_adders import cdl, cells, cli, rules, screen, sizing
+from umpire_adders.screen import Inverter, Transfer
 
 STAGE_LINES = ["level 0 0 0.70 -4.0e-05", "level 1 0 0.60 -4.1e-05", "level 2 0 0.46 -4.2e-05", "level 3 0 0.32 -4.3e-05"]
 
@@ -72,3 +72,41 @@ def test_a_screen_error_is_one_line_of_the_command(monkeypatch, capsys):
     monkeypatch.setattr(cli.sizing, "size", fail)
     assert cli.main(["size", "um_fa_gla_1", "--out", "/dev/null"]) == 1
     assert capsys.readouterr().err == "umpire-adders: cannot read a level from '0.32x'\n"
+
+
+# devices as the generator folds them
+
+def test_an_inverter_folds_as_its_gate_column():
+    room, _ = screen.rows()
+    assert screen.fingers(Inverter(150, 130, room["pmos"], 250)) == (1, 1)
+    assert screen.fingers(Inverter(150, 130, room["pmos"] + 10, 250)) == (1, 2)
+    # both devices wider than their rows share the count of the wider one
+    assert screen.fingers(Inverter(2 * room["nmos"] + 10, 500, room["pmos"] + 10, 200)) == (3, 3)
+    assert screen.fingers(Inverter(2 * room["nmos"] + 10, 500, 180, 130)) == (3, 1)
+
+
+def test_fingers_share_the_width_exactly():
+    lines = screen.device("n0", "o0", "in", "0", "0", "nmos", 2130, 840, 3).splitlines()
+    assert [line.split()[0] for line in lines] == ["xn0_0", "xn0_1", "xn0_2"]
+    assert [line.split()[-2] for line in lines] == ["w=0.71u"] * 3
+    lines = screen.device("n0", "o0", "in", "0", "0", "nmos", 970, 840, 2).splitlines()
+    widths = [float(line.split()[-2][2:-1]) for line in lines]
+    assert sum(widths) == pytest.approx(0.97)
+    assert screen.device("n0", "o0", "in", "0", "0", "nmos", 150, 130) == "xn0 o0 in 0 0 sg13_lv_nmos w=0.15u l=0.13u"
+
+
+def test_tables_agree_with_the_bench_on_the_extracted_adder(tmp_path):
+    """The pre-screen's levels and thresholds of the committed sizes against the gla_levels bench on the
+    extracted netlist, at the slow corner at -40 C, where folding moved the margins most."""
+    schematic = cdl.load(cells.get(sizing.CELL).schematic, sizing.CELL)
+    design = sizing.design_of(schematic)
+    netlist = rules.ROOT / "build" / "extracted" / f"{sizing.CELL}.spice"
+    assert netlist.is_file(), "build the extracted netlist first (make extract)"
+    cold = sizing.Point("ss", 1.08, -40.0)
+    bench = sizing.run_levels((sizing.CELL, cold, netlist, tmp_path / "bench", 24.0, None))
+    stage = screen.run_stages((cold, [design.stage], tmp_path / "stage"))[0]
+    transfers = screen.run_inverters((cold, [design.d, design.e, design.f], tmp_path / "decoders"))
+    for count in range(4):
+        assert stage[count][0] == pytest.approx(bench[f"q{count}_v"], abs=5e-4)
+    for name, transfer in zip("def", transfers):
+        assert transfer.threshold == pytest.approx(bench[f"threshold_{name}_v"], abs=5e-4)

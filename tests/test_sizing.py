@@ -1,11 +1,12 @@
 import os
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from umpire_adders import cases, cells, cli, rules, sizing
+from umpire_adders import cases, cells, cli, rules, screen, sizing
 from umpire_adders.benches import levels
 from umpire_adders.screen import Inverter
 
@@ -13,12 +14,13 @@ CASES = Path(__file__).parent / "cases" / "sizing"
 LIMITS = rules.ROOT / "signoff" / "umpire.limits.toml"
 DESIGN = sizing.Design(Inverter(150, 2000, 170, 420), Inverter(1200, 1400, 1200, 700), Inverter(200, 130, 2000, 300),
                        Inverter(600, 180, 600, 130), Inverter(2400, 1000, 200, 130))
-GOOD = {"margin_min_mv": 40.0, "output_errors": 0, "idd_max_ua": 40.0, "idd_per_width_max": 3.0}
+GOOD = {"margin_min_mv": 40.0, "output_errors": 0, "idd_max_ua": 40.0, "idd_per_width_max": 3.0,
+        **{window: 40.0 for window in sizing.WINDOWS}}
 
 
 @pytest.fixture(scope="module")
 def limits():
-    return sizing.bounds(LIMITS)
+    return sizing.bounds()
 
 
 def measured(limits, index=1, carry=500.0, changes=None, sample_changes=None):
@@ -45,10 +47,17 @@ def test_bounds_follow_the_binding_rows(limits):
     labels = {p.label for p in limits.nominal}
     assert labels == {"tt 1.20 V 25 C", "tt 1.20 V -40 C", "tt 1.20 V 125 C", "ss 1.08 V 125 C", "ss 1.08 V -40 C",
                       "tt 1.14 V 25 C", "tt 1.26 V 25 C"}
-    assert {p.label for p in limits.samples} == {"tt 1.20 V 25 C", "tt 1.20 V -40 C", "tt 1.20 V 125 C"}
+    assert {p.label for p in limits.samples} == {"tt 1.20 V 25 C", "tt 1.20 V -40 C", "tt 1.20 V 125 C",
+                                                 "ss 1.08 V -40 C", "ss 1.08 V 125 C"}
     assert {p.label for p in limits.corners} == {"tt 1.20 V 25 C", "ss 1.08 V 125 C"}
     assert (limits.margin_mv, limits.errors, limits.current_ua, limits.per_width) == (25, 0, 60, 5.8)
+    assert {(p.label, floor) for p, floor in limits.spread} == {("ss 1.08 V -40 C", 0.0), ("ss 1.08 V 125 C", 0.0)}
     assert limits.aim_point.label == "tt 1.20 V 125 C"
+
+
+def test_locked_rows_alone_sample_the_typical_corner():
+    locked = sizing.bounds(LIMITS)
+    assert {p.label for p in locked.samples} == {"tt 1.20 V 25 C", "tt 1.20 V -40 C", "tt 1.20 V 125 C"}
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -125,6 +134,50 @@ def test_a_sample_just_past_its_bounds_is_refused(limits, figures, reason):
             assert trial.status == "feasible"
         else:
             assert trial.reasons == [f"{reason} at {where.label}"]
+
+
+def spread_samples(values, figure="margin_min_mv"):
+    """Samples whose figure takes values in turn, every other figure as in GOOD."""
+    return [dict(GOOD, **{figure: values[k % len(values)]}) for k in range(len(sizing.SAMPLE_SEEDS))]
+
+
+@pytest.mark.parametrize("figure", ["margin_min_mv", "margin_d_q1_mv", "margin_f_q2_mv"])
+def test_a_spread_past_its_row_is_refused_at_its_points(limits, figure):
+    # 10 mV and 40 mV in turn: every sample keeps 10 mV, the mean is 25 mV and the sample deviation 15.25 mV
+    for where, _ in limits.spread:
+        trial = measured(limits)
+        trial.samples[where] = spread_samples([10.0, 40.0], figure)
+        assert sizing.judge(trial, limits) == [f"{figure} -20.8 mV, mean less 3 sigma, at {where.label}"]
+        # 10 mV and 18 mV: the mean is 14 mV and the deviation 4.07 mV, so 3 sigma stays 1.8 mV above zero
+        trial.samples[where] = spread_samples([10.0, 18.0], figure)
+        assert sizing.judge(trial, limits) == []
+
+
+def test_a_spread_counts_only_where_its_row_samples(limits):
+    typical = point(limits, "tt", 25, 1.2)
+    trial = measured(limits)
+    trial.samples[typical] = spread_samples([10.0, 40.0])
+    assert sizing.judge(trial, limits) == []
+
+
+def test_a_statistic_the_loop_cannot_judge_fails(tmp_path):
+    text = LIMITS.read_text() + ('\n[[spec]]\nname = "gla_margin_sigma"\nfigure = "gla_levels.margin_min_mv"\nmax = 9\n'
+                                 'samples = 30\nstatistic = "sigma"\ncell = "um_fa_gla_1"\n')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="row gla_margin_sigma: the loop judges no statistic 'sigma'"):
+        sizing.bounds(path)
+
+
+def test_no_stack_device_wider_than_its_row():
+    room, _ = screen.rows()
+    stack = sizing.stacked("d", Inverter(room["nmos"], 130, 2400, 300))
+    assert screen.fits(stack) and not screen.fits(replace(stack, wn=room["nmos"] + 10))
+    assert screen.fits(Inverter(2400, 130, 2400, 130))
+    moves = sizing.inverter_neighbours(stack, 1.5)
+    assert moves and all(move.wn <= room["nmos"] for move in moves)
+    design = replace(DESIGN, d=replace(stack, wn=room["nmos"] - 100, wp=2000), f=Inverter(2000, 1000, 200, 130))
+    assert design.scaled(1.05) is not None and design.scaled(1.2) is None
 
 
 def test_samples_are_judged_only_after_every_nominal_row(limits):
@@ -285,7 +338,8 @@ def test_write_back_sets_only_the_sized_devices(tmp_path):
     after = path.read_text().splitlines()
     changed = {a.split()[0] for a, b in zip(after, before) if a != b}
     # MPE is 0.60/0.13 in both
-    assert changed == {"MNA", "MNB", "MNC", "MPA", "MPB", "MPC", "MNX", "MPX", "MND", "MPD", "MNE", "MNF", "MPF"}
+    assert changed == {"MNA", "MNB", "MNC", "MPA", "MPB", "MPC", "MNX", "MPX", "MND1", "MND2", "MPD", "MNE", "MNF",
+                       "MPF"}
     assert "MNF F Q VSS VSS sg13_lv_nmos w=2.40u l=1.00u" in after
 
 
@@ -358,7 +412,7 @@ def test_loop_carry_agrees_with_the_typical_liberty(limits):
         assert loop[edge] != pytest.approx(2 * table[edge], rel=0.08)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the GLA adder's rising and falling carry differ by 1.5%")
+@pytest.mark.xfail(strict=True, reason="listed miss: the GLA adder's rising and falling carry differ by 4%")
 def test_loop_carry_refuses_swapped_edges(limits):
     table, loop = liberty_carry(limits), loop_carry(limits)
     assert not all(loop[edge] == pytest.approx(table[other], rel=0.08)

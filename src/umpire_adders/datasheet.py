@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cdl, cells, characterise, fa_bit, lef, levels_table, liberty, rules, template
+from . import cdl, cells, characterise, fa_bit, lef, levels_table, liberty, rules, specification, template
 from .liberty import LibertyError
 
 GENERATOR = "umpire-adders datasheet"
@@ -35,7 +35,8 @@ TYPICAL, SLOW = "tt", "ss"
 HASH_DIGITS = 16
 
 LIMITS = Path("signoff") / "umpire.limits.toml"
-LIBRARY_CONFIG = rules.ROOT / "signoff" / "umpire.toml"
+CONFIG = Path("signoff") / "umpire.toml"
+LIBRARY_CONFIG = rules.ROOT / CONFIG
 FA_BIT = Path("runs") / "fa_bit.csv"
 GLA_ADDER = "um_fa_gla_1"
 KIT_BIT = "sg13g2_stdcell bit"
@@ -44,8 +45,8 @@ KIT_BIT = "sg13g2_stdcell bit"
 PROSE = {
     "um_fa_gla_1": (
         "INV_a to INV_c and INV_x set Q, which INV_d, INV_e and INV_f decode.",
-        "The paper's CO, taken from INV_e, rests up to 0.17 V off a rail at ss and 1.2 V, outside the 10% band,"
-        " so CO is restored by an inverter on E'."),
+        "The paper's CO, from INV_e, rests up to 0.17 V off a rail at ss and 1.2 V, outside the 10% band,"
+        " so an inverter on E' restores CO."),
     "um_maj3_gla_1": (
         "INV_a to INV_c and INV_x set Q, which INV_e decodes.",
         "The paper's majority, taken from INV_e, rests up to 0.17 V off a rail at ss and 1.2 V, outside the 10%"
@@ -374,37 +375,74 @@ class Row:
     limit: float
     unit: str
     stretch: bool
+    statistic: str | None = None
 
 
-def rows_of(cell_name, path):
+# the statistics over mismatch samples that a page can state, as sign-off takes them
+STATISTICS = ("3sigma",)
+
+
+def rows_of(cell_name, path, root=rules.ROOT):
+    """The rows of the cell's levels bench in a sign-off configuration and the files it includes."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
+        data = specification.load(path, root)
+    except specification.SpecificationError as error:
+        raise DatasheetError(str(error)) from None
     bench = levels_table.BENCHES.get(cell_name)
     found = []
-    for row in data.get("spec", []):
+    for row in data["spec"]:
         figure = str(row.get("figure", ""))
         if row.get("cell") != cell_name or not figure.startswith(f"{bench}."):
             continue
         sides = [side for side in ("min", "max") if side in row]
         if len(sides) != 1:
             raise DatasheetError(f"{Path(path).name}: row {row.get('name')} has not exactly one of min and max")
+        statistic = row.get("statistic")
+        if statistic is not None and statistic not in STATISTICS:
+            raise DatasheetError(f"{Path(path).name}: row {row['name']} takes the statistic {statistic!r},"
+                                 f" which a page cannot state")
         found.append(Row(row["name"], figure.split(".", 1)[1], sides[0], float(row[sides[0]]), row.get("unit", ""),
-                         bool(row.get("stretch"))))
+                         bool(row.get("stretch")), statistic))
     if not found:
         raise DatasheetError(f"{Path(path).name} has no row of {cell_name}")
     return found
 
 
+def spread(served, row):
+    """The mean less (for a least) or plus (for a greatest) three sample deviations of a row's figure over
+    the samples of each point, with the mean of every other figure, as a line of the point."""
+    points = {}
+    for line in served:
+        if line["seed"] is None:
+            raise DatasheetError(f"row {row.name} takes a statistic over samples, but a line of it has no seed")
+        points.setdefault((line["process"], line["vdd"], line["temp"]), []).append(line)
+    found = []
+    for (process, vdd, temp), lines in points.items():
+        if len(lines) < 2:
+            raise DatasheetError(f"row {row.name} has one sample at {process} {temp:g} C, too few for a spread")
+        figures = {}
+        for name in lines[0]["figures"]:
+            values = [line["figures"][name] for line in lines]
+            figures[name] = sum(values) / len(values)
+        values = [line["figures"][row.figure] for line in lines]
+        deviation = (sum((v - figures[row.figure]) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+        figures[row.figure] += 3 * deviation if row.side == "max" else -3 * deviation
+        found.append({"process": process, "vdd": vdd, "temp": temp, "seed": None, "samples": len(lines),
+                      "rows": lines[0]["rows"], "figures": figures})
+    return found
+
+
 def binding(lines, row):
-    """The line of the levels table where a row comes nearest its limit, the first on a tie."""
+    """The line of the levels table where a row comes nearest its limit, the first on a tie; for a row
+    judged on a statistic, the point whose samples come nearest."""
     served = [line for line in lines if row.name in line["rows"]]
     if not served:
         raise DatasheetError(f"the levels table has no line for row {row.name}")
     for line in served:
         if row.figure not in line["figures"]:
             raise DatasheetError(f"the levels table has no column {row.figure}")
+    if row.statistic:
+        served = spread(served, row)
     pick = min if row.side == "min" else max
     return pick(served, key=lambda line: line["figures"][row.figure])
 
@@ -657,7 +695,12 @@ def build_page(cell, root=rules.ROOT):
 
     # the ganged node
     if gla:
-        found = rows_of(name, limits.path)
+        found = rows_of(name, Path(root) / CONFIG, root)
+        locked = {row.name for row in rows_of(name, limits.path, root)}
+        keys = "L"
+        if any(row.name not in locked for row in found):
+            sources.add("P", CONFIG, "sign-off configuration")
+            keys = "L, P"
         prefix = os.path.commonprefix([row.name for row in found])
         prefix = prefix[:prefix.rfind("_") + 1]
         header = ["row", "limit", "binding line", "value", "q0", "q1", "q2", "q3", "margin"]
@@ -669,20 +712,24 @@ def build_page(cell, root=rules.ROOT):
                 clean.append(row)
                 continue
             limit = ("≥ " if row.side == "min" else "≤ ") + f"{row.limit:g}"
+            # a statistic over samples has no one level of Q or least margin to show beside it
+            levels = [f"{figures[f'q{k}_v']:.3f}" for k in range(len(cell.inputs) + 1)] + [f"{figures['margin_min_mv']:.1f}"]
             rows.append([row.name[len(prefix):] + (" (stretch)" if row.stretch else ""), limit,
                          point_text(line, corners), f"{figures[row.figure]:.4g}"]
-                        + [f"{figures[f'q{k}_v']:.3f}" for k in range(len(cell.inputs) + 1)]
-                        + [f"{figures['margin_min_mv']:.1f}"])
+                        + ([""] * len(levels) if line.get("samples") else levels))
         blocks.append(list_table(
-            f"Rows of {prefix}* [L] at their binding line [Q] (s: mismatch seed), Q levels (V), least margin (mV)",
+            f"Rows of {prefix}* [{keys}] at their binding line [Q] (s: seed), Q levels (V), least margin (mV)",
             header, rows))
         text = []
         if clean:
             served = sum(1 for line in table.lines if any(row.name in line["rows"] for row in clean))
             names = [row.name[len(prefix):] for row in clean]
-            names = names[:1] + [name_[len("output_errors"):] for name_ in names[1:]]
-            listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
-            text.append(f"Rows {listed} (≤ 0) find no wrong output in their {served} lines.")
+            if len(clean) == sum(row.figure == "output_errors" for row in found) > 1:
+                text.append(f"Every output_errors row (≤ 0) finds no wrong output in its lines, {served} in all.")
+            else:
+                names = names[:1] + [name_[len("output_errors"):] for name_ in names[1:]]
+                listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
+                text.append(f"Rows {listed} (≤ 0) find no wrong output in their {served} lines.")
         if name == GLA_ADDER:
             text.append("Every state is in Sizing of the GLA adder, section Levels at every point.")
         if text:

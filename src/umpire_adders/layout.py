@@ -253,7 +253,8 @@ class Stack:
     """One PMOS row above one NMOS row, with vertical gates and diffusion shared in the order given.
     Given fold, a device wider than its row is drawn as fingers that share diffusion, with copies of
     the diffusion columns beside them, and the fingers of each gate column are joined by poly at
-    height fold; without it such a device is refused."""
+    height fold; without it such a device is refused. Given fold, every gate column with a device in
+    one row alone also carries its poly to height fold, where the generator must join it to its net."""
 
     def __init__(self, canvas, schematic, slots, single_contact=False, fold=None):
         self.c = canvas
@@ -338,7 +339,8 @@ class Stack:
         the index of the next slot to place. Fingers alternate the nets of the columns on either side, so
         an even count ends on a copy of the left column. That copy ends the island where the right
         column has no other gate, the fingers start on a copy of the right column where the left one has
-        none, and otherwise a break stands between the copy and the right column."""
+        none, and otherwise a break stands between the copy and the right column, which then keeps only
+        the rows of its other gate."""
         slot, left, right = slots[index], out[-1], slots[index + 1]
         count = max(counts.values())
         left_alone = len(out) < 2 or isinstance(out[-2], Break)
@@ -399,6 +401,10 @@ class Stack:
         if split_off:
             out.append(BREAK)
             sources.append(None)
+
+            # past the break the right column serves its other gate alone, so it keeps only that gate's rows
+            kept = {row: getattr(right, row) if self._holds(slots[index + 2], row) else None for row in ROWS}
+            slots[index + 1] = dataclasses.replace(right, **kept)
         self.folds.append(fingers)
         return index + 1 if split_off else index + 2
 
@@ -607,8 +613,8 @@ class Stack:
         if len(extents) == 2:
             width = min(extents["n"][2], extents["p"][2])
             c.rect("GatPoly", xc - width // 2, extents["n"][1], xc - width // 2 + width, extents["p"][0])
-        elif isinstance(self.slots[index], Finger):
-            # a finger with one device reaches the poly that joins the fingers
+        elif self.fold is not None:
+            # a finger or gate with one device reaches the poly at the fold height, which joins it to its net
             pad = r("cont_size") + 2 * r("cont_poly_enclosure")
             (row, (y0, y1, length)), = extents.items()
             low, high = (y1, self.fold + pad // 2) if row == "n" else (self.fold - pad // 2, y0)

@@ -2,12 +2,11 @@ import hashlib
 import math
 import os
 import re
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, rules, screen, sizing, spice
+from . import cells, rules, screen, sizing, specification, spice
 from .benches import levels
 
 BENCHES = {"um_fa_gla_1": "gla_levels", "um_maj3_gla_1": "maj3_levels"}
@@ -75,13 +74,13 @@ def _seeds(row, where):
     return sizing.SAMPLE_SEEDS[:count]
 
 
-def points(cell_name, limits_path=sizing.LIMITS):
+def points(cell_name, limits_path=sizing.SPECIFICATION):
     """Every point and seed at which a row of the cell's levels bench is judged, with the rows that each serves."""
     prefix = bench(cell_name) + "."
     try:
-        data = tomllib.loads(Path(limits_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LevelsTableError(f"cannot read {limits_path}: {error}") from None
+        data = specification.load(limits_path)
+    except specification.SpecificationError as error:
+        raise LevelsTableError(str(error)) from None
     corners = _corners(data, limits_path)
 
     served, first = {}, {}
@@ -147,7 +146,7 @@ def _shown(path):
     return path.relative_to(rules.ROOT) if path.is_relative_to(rules.ROOT) else path
 
 
-def write(cell_name, out_folder=rules.ROOT / "runs", netlist=None, workers=None, limits_path=sizing.LIMITS,
+def write(cell_name, out_folder=rules.ROOT / "runs", netlist=None, workers=None, limits_path=sizing.SPECIFICATION,
           folder=None):
     """Run the bench at every point and seed of the cell's rows and write its table; returns the table."""
     netlist = Path(netlist or rules.ROOT / "build" / "extracted" / f"{cell_name}.spice").resolve()

@@ -1,9 +1,10 @@
 import math
 import random
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
-from . import spice
+from . import layout, rules, spice, template
 from .benches import levels
 from .spice import SpiceError
 
@@ -22,23 +23,26 @@ class ScreenError(Exception):
 
 @dataclass(frozen=True)
 class Inverter:
-    """An inverter's NMOS and PMOS width and length, in nm."""
+    """An inverter's NMOS and PMOS width and length, in nm, and how many devices of that size stand in
+    series in each (NMOS, PMOS)."""
 
     wn: int
     ln: int
     wp: int
     lp: int
+    series: tuple = (1, 1)
 
     @property
     def area(self):
-        return self.wn * self.ln + self.wp * self.lp
+        return self.wn * self.ln * self.series[0] + self.wp * self.lp * self.series[1]
 
     @property
     def drive(self):
-        return self.wn / self.ln + self.wp / self.lp
+        return self.wn / (self.ln * self.series[0]) + self.wp / (self.lp * self.series[1])
 
     def text(self):
-        return f"{self.wn / 1000:.2f}/{self.ln / 1000:.2f} {self.wp / 1000:.2f}/{self.lp / 1000:.2f}"
+        return " ".join(f"{w / 1000:.2f}/{l / 1000:.2f}" + (f"x{count}" if count > 1 else "")
+                        for w, l, count in ((self.wn, self.ln, self.series[0]), (self.wp, self.lp, self.series[1])))
 
 
 @dataclass(frozen=True)
@@ -82,8 +86,44 @@ def inverters(count, seed, fixed=()):
     return candidates(count, seed, draw_inverter, fixed)
 
 
-def device(name, drain, gate, source, bulk, kind, width, length):
-    return f"x{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width / 1000:g}u l={length / 1000:g}u"
+@cache
+def rows():
+    """The width of each device row of the template and the drawing grid, in nm."""
+    table = rules.RuleTable.load()
+    t = template.build(table)
+    return {"nmos": t.nmos_top - t.nmos_bottom, "pmos": t.pmos_top - t.pmos_bottom}, table.grid_nm
+
+
+def fingers(item):
+    """The fingers of an inverter's NMOS and PMOS as the adder's generator folds its gate column: every
+    device wider than its row is split over as many fingers as the wider of the two needs. A stack of
+    devices in series is never folded, and a device beside a stack folds alone."""
+    room, _ = rows()
+    counts = [-(-item.wn // room["nmos"]), -(-item.wp // room["pmos"])]
+    if item.series != (1, 1):
+        return tuple(1 if stacked > 1 else count for count, stacked in zip(counts, item.series))
+    return tuple(max(counts) if count > 1 else 1 for count in counts)
+
+
+def fits(item):
+    """Whether every device of a series stack is as narrow as its row, since the generator never folds one."""
+    room, _ = rows()
+    return all(count == 1 or width <= room[kind]
+               for width, count, kind in ((item.wn, item.series[0], "nmos"), (item.wp, item.series[1], "pmos")))
+
+
+def device(name, drain, gate, source, bulk, kind, width, length, count=1, series=1):
+    """One device drawn as count fingers, because a finger's threshold follows its own width, or as a
+    stack of series devices of that size from drain to source."""
+    _, grid = rows()
+    if series > 1:
+        nodes = [drain] + [f"{name}_s{k}" for k in range(1, series)] + [source]
+        return "\n".join(f"x{name}_{k} {nodes[k]} {gate} {nodes[k + 1]} {bulk} sg13_lv_{kind} w={width / 1000:g}u"
+                         f" l={length / 1000:g}u" for k in range(series))
+    widths = layout.split(width, count, grid)
+    names = [f"x{name}"] if count == 1 else [f"x{name}_{k}" for k in range(count)]
+    return "\n".join(f"{each} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={w / 1000:g}u l={length / 1000:g}u"
+                     for each, w in zip(names, widths))
 
 
 def header(point, mismatch=False, seed=None):
@@ -103,11 +143,12 @@ def stage_deck(point, items, seed=None):
     for k, item in enumerate(items):
         i, x = item.inputs, item.feedback
         lines.append(f"vdd{k} s{k} 0 {point.vdd:g}")
+        (ni, pi), (nx, px) = fingers(i), fingers(x)
         for net in "abc":
-            lines.append(device(f"n{net}{k}", f"q{k}", net, "0", "0", "nmos", i.wn, i.ln))
-            lines.append(device(f"p{net}{k}", f"q{k}", net, f"s{k}", f"s{k}", "pmos", i.wp, i.lp))
-        lines.append(device(f"nx{k}", f"q{k}", f"q{k}", "0", "0", "nmos", x.wn, x.ln))
-        lines.append(device(f"px{k}", f"q{k}", f"q{k}", f"s{k}", f"s{k}", "pmos", x.wp, x.lp))
+            lines.append(device(f"n{net}{k}", f"q{k}", net, "0", "0", "nmos", i.wn, i.ln, ni))
+            lines.append(device(f"p{net}{k}", f"q{k}", net, f"s{k}", f"s{k}", "pmos", i.wp, i.lp, pi))
+        lines.append(device(f"nx{k}", f"q{k}", f"q{k}", "0", "0", "nmos", x.wn, x.ln, nx))
+        lines.append(device(f"px{k}", f"q{k}", f"q{k}", f"s{k}", f"s{k}", "pmos", x.wp, x.lp, px))
     lines.append(".control")
     for count, state in enumerate(STATES):
         lines += [f"alter v{net} dc={point.vdd * bit:g}" for net, bit in zip("abc", state)]
@@ -148,8 +189,9 @@ def inverter_deck(point, items, sweep, seed=None):
     lines = [f"* decoders at {point.label}"] + header(point, seed is not None, seed) + ["vin in 0 0"]
     for k, item in enumerate(items):
         lines.append(f"vdd{k} s{k} 0 {point.vdd:g}")
-        lines.append(device(f"n{k}", f"o{k}", "in", "0", "0", "nmos", item.wn, item.ln))
-        lines.append(device(f"p{k}", f"o{k}", "in", f"s{k}", f"s{k}", "pmos", item.wp, item.lp))
+        n, p = fingers(item)
+        lines.append(device(f"n{k}", f"o{k}", "in", "0", "0", "nmos", item.wn, item.ln, n, item.series[0]))
+        lines.append(device(f"p{k}", f"o{k}", "in", f"s{k}", f"s{k}", "pmos", item.wp, item.lp, p, item.series[1]))
     vectors = " ".join(f"v(o{k}) i(vdd{k})" for k in range(len(items)))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vin 0 {point.vdd:g} {SWEEP_STEP:g}",
               f"wrdata {sweep} {vectors}", ".endc", ".end", ""]

@@ -4,12 +4,11 @@ import json
 import os
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import cases, cdl, cells, chain, generators, lef, measure, rules, screen, spice, template
+from . import cases, cdl, cells, chain, generators, lef, measure, rules, screen, specification, spice, template
 from .benches import levels
 from .layout import LayoutError
 from .measure import MeasureError, Wave
@@ -17,18 +16,22 @@ from .screen import Inverter, Stage
 from .spice import SpiceError
 
 CELL = "um_fa_gla_1"
-LIMITS = rules.ROOT / "signoff" / "umpire.limits.toml"
+SPECIFICATION = specification.CONFIG
 TYPICAL = "tt"
 
 # the inverters that the loop sizes, each as its NMOS and PMOS devices
 INVERTERS = {
     "abc": (("MNA", "MNB", "MNC"), ("MPA", "MPB", "MPC")),
     "x": (("MNX",), ("MPX",)),
-    "d": (("MND",), ("MPD",)),
+    "d": (("MND1", "MND2"), ("MPD",)),
     "e": (("MNE",), ("MPE",)),
     "f": (("MNF",), ("MPF",)),
 }
 DECODERS = (("d", 0), ("e", 1), ("f", 2))
+
+# the inverters whose NMOS or PMOS is a stack of equal devices in series, since a stack of short
+# devices keeps their threshold's course over temperature at a larger area than one device
+SERIES = {"d": (2, 1)}
 
 # the loop's own bounds beside the specification's
 SAMPLE_MARGIN_MV = 10.0
@@ -36,12 +39,19 @@ AIM_PER_WIDTH = 4.1
 AIM_POINT = (TYPICAL, 125.0)
 SAMPLE_SEEDS = tuple(range(1001, 1031))
 
+# the one statistic over samples that the loop judges: the least margin's mean less three sample
+# deviations, which it takes of each decoder window's margin as well, because the least of six margins
+# spreads less than the window that decides it
+SPREAD = ("3sigma", "margin_min_mv")
+WINDOWS = tuple(f"margin_{name}_q{level}_mv" for name, boundary in DECODERS for level in (boundary, boundary + 1))
+
 # the planted INV_f faults and the multiple of MPF's length that each patch writes
 INV_F_PATCHES = {"inv_f_oversized_logic.patch": 24, "inv_f_oversized_margin.patch": 2.5}
 
 # the schematic search at review, which reached a least margin of 29.6 mV over tt and ss at -40 C and 125 C
 REVIEW = {"abc": Inverter(150, 2000, 170, 420), "x": Inverter(1200, 1400, 1200, 700), "d": Inverter(200, 130, 2000, 300),
           "e": Inverter(600, 180, 600, 130), "f": Inverter(2400, 1000, 200, 130)}
+
 
 # the search
 DECODER_COUNT = 600
@@ -102,6 +112,8 @@ class Design:
             if not all(screen.LEAST_WIDTH <= w <= screen.GREATEST_WIDTH for w in widths):
                 return None
             found[name] = replace(item, wn=widths[0], wp=widths[1])
+            if not screen.fits(found[name]):
+                return None
         return Design(**found)
 
     def text(self):
@@ -138,6 +150,7 @@ class Bounds:
     per_width: float
     sample_margin_mv: float = SAMPLE_MARGIN_MV
     aim: float = AIM_PER_WIDTH
+    spread: tuple = ()
 
     @property
     def aim_point(self):
@@ -169,12 +182,13 @@ def _points(row, corners, typical_only, where):
     return found
 
 
-def bounds(path=LIMITS, cell=CELL):
-    """The points and limits of every binding row of cell that the gla_levels bench measures."""
+def bounds(path=SPECIFICATION, cell=CELL):
+    """The points and limits of every binding row of cell that the gla_levels bench measures, from a sign-off
+    configuration and the locked specification that it includes."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read {path}: {error}") from None
+        data = specification.load(path)
+    except specification.SpecificationError as error:
+        raise SizingError(str(error)) from None
     corners = {}
     for entry in data.get("corner", []):
         try:
@@ -184,7 +198,7 @@ def bounds(path=LIMITS, cell=CELL):
     if TYPICAL not in corners:
         raise SizingError(f"{path} has no corner {TYPICAL}")
 
-    nominal, samples, limits = [], [], {}
+    nominal, samples, spread, limits = [], [], {}, {}
     for row in data.get("spec", []):
         if row.get("cell") != cell or row.get("stretch") or not str(row.get("figure", "")).startswith("gla_levels."):
             continue
@@ -193,6 +207,12 @@ def bounds(path=LIMITS, cell=CELL):
         points = _points(row, corners, sampled, where)
         (samples if sampled else nominal).extend(points)
         figure = row["figure"].split(".", 1)[1]
+        statistic = row.get("statistic")
+        if statistic is not None:
+            if (statistic, figure) != SPREAD or "min" not in row or not sampled:
+                raise SizingError(f"{where}: the loop judges no statistic {statistic!r} of {figure}")
+            for point in points:
+                spread[point] = max(spread.get(point, float(row["min"])), float(row["min"]))
         if sampled:
             continue
         for side in ("min", "max"):
@@ -210,10 +230,16 @@ def bounds(path=LIMITS, cell=CELL):
         raise SizingError(f"{path}: no binding row of {cell} takes mismatch samples")
     return Bounds(tuple(dict.fromkeys(nominal)), tuple(dict.fromkeys(corners.values())), tuple(dict.fromkeys(samples)),
                   limit("margin_min_mv", "min"), int(limit("output_errors", "max")),
-                  limit("idd_max_ua", "max", anywhere=False), limit("idd_per_width_max", "max"))
+                  limit("idd_max_ua", "max", anywhere=False), limit("idd_per_width_max", "max"),
+                  spread=tuple(spread.items()))
 
 
 # schematics
+
+def stacked(name, item):
+    """item with the series stacks that inverter name is drawn with."""
+    return replace(item, series=SERIES.get(name, (1, 1)))
+
 
 def design_of(schematic):
     found = {}
@@ -224,7 +250,7 @@ def design_of(schematic):
             if len(each) != 1:
                 raise SizingError(f"{schematic.name}: {', '.join(devices)} differ in size")
             sizes += list(each.pop())
-        found[name] = Inverter(*sizes)
+        found[name] = stacked(name, Inverter(*sizes))
     return Design(**found)
 
 
@@ -395,7 +421,8 @@ class Screen:
         """The inverter of pool_of with the largest margin for each decoder, and those margins."""
         found = {}
         for name, boundary in DECODERS:
-            scored = [(m, item) for item in pool_of if (m := self.margin(stage, item, boundary)) is not None]
+            scored = [(m, item) for item in (stacked(name, each) for each in pool_of)
+                      if screen.fits(item) and (m := self.margin(stage, item, boundary)) is not None]
             found[name] = max(scored, key=lambda pair: (pair[0], -pair[1].area)) if scored else (None, None)
         return found
 
@@ -436,6 +463,11 @@ def single_moves(item, factor):
 
 
 def inverter_neighbours(item, factor):
+    """item's single moves and its moves of area at a fixed width over length, each drawable."""
+    return [each for each in _inverter_moves(item, factor) if screen.fits(each)]
+
+
+def _inverter_moves(item, factor):
     found = single_moves(item, factor)
 
     # the area of one device or of both at a fixed width over length, which narrows the spread under mismatch
@@ -468,9 +500,11 @@ def climb(start, score, around, fill, rounds=ROUNDS):
 def designs(table, start):
     """Cells of the greatest least margin, by a random survey and climbs of the ganged stage and of each decoder."""
     review = Design(**REVIEW)
-    decoders = screen.inverters(DECODER_COUNT, DECODER_SEED, [start.d, start.e, start.f, review.d, review.e, review.f])
+    fixed = [replace(item, series=(1, 1)) for item in (start.d, start.e, start.f, review.d, review.e, review.f)]
+    decoders = screen.inverters(DECODER_COUNT, DECODER_SEED, fixed)
     stages = screen.stages(STAGE_COUNT, STAGE_SEED, [start.stage, review.stage])
-    table.fill(stages, decoders)
+    table.fill(stages, [each for name in dict.fromkeys(n for n, _ in DECODERS) for item in decoders
+                        if screen.fits(each := stacked(name, item))])
     table.decoders = decoders
 
     def stage_score(stage):
@@ -706,7 +740,23 @@ def judge(trial, limits, samples=True):
             found.append(f"sample margin {least:.1f} mV at {point.label}")
         if wrong:
             found.append(f"{wrong:.0f} outputs wrong over the samples at {point.label}")
+    for point, floor in limits.spread:
+        name, value = spread_margin(trial.samples[point])
+        if value < floor:
+            found.append(f"{name} {value:.1f} mV, mean less 3 sigma, at {point.label}")
     return found
+
+
+def spread_margin(drawn):
+    """The least over the least margin and every window margin of the mean less three sample deviations,
+    with the figure's name."""
+    found = []
+    for name in ("margin_min_mv",) + WINDOWS:
+        values = [f[name] for f in drawn]
+        mean = sum(values) / len(values)
+        found.append((mean - 3 * sigma(values), name))
+    value, name = min(found)
+    return name, value
 
 
 def rank_key(trial, limits):
@@ -899,7 +949,7 @@ def shortlist(candidates, found, count=TRIALS, log=None):
 START = rules.ROOT / "cells" / f"{CELL}.start.cdl"
 
 
-def size(cell=CELL, folder=None, workers=None, limits_path=LIMITS, count=TRIALS, start_path=START, log=None):
+def size(cell=CELL, folder=None, workers=None, limits_path=SPECIFICATION, count=TRIALS, start_path=START, log=None):
     """The pre-screen and then every trial, drawn, checked, extracted and measured; returns the trials in order.
 
     The search starts from the first guess in start_path, which is trial 0, so that its result does not
@@ -970,6 +1020,7 @@ def columns(limits):
     names += [f"margin_mv_{p.key}" for p in limits.nominal]
     names += ["output_errors_max", "idd_max_ua", "idd_per_width_max", "idd_per_width_aim"]
     names += [f"sample_margin_mv_{p.key}" for p in limits.samples] + ["sample_output_errors"]
+    names += [f"sample_spread_mv_{p.key}" for p, _ in limits.spread]
     names += [f"carry_ps_a{a}_b{b}_{edge}" for a, b in SIDES for edge in ("rise", "fall")] + ["carry_ps", "reasons"]
     return names
 
@@ -993,8 +1044,9 @@ def table_row(trial, limits):
     if trial.samples:
         values += [f"{min(f['margin_min_mv'] for f in trial.samples[p]):.1f}" for p in limits.samples]
         values.append(f"{sum(f['output_errors'] for drawn in trial.samples.values() for f in drawn):.0f}")
+        values += [f"{spread_margin(trial.samples[p])[1]:.1f}" for p, _ in limits.spread]
     else:
-        values += ["not run"] * len(limits.samples) + [""]
+        values += ["not run"] * len(limits.samples) + [""] + ["not run"] * len(limits.spread)
     if trial.carry:
         values += [f"{d:.1f}" for d in trial.carry.delays] + [f"{trial.carry.worst:.1f}"]
     else:
@@ -1035,7 +1087,8 @@ def add_cases(failed, sizes=None, config=None):
     added = []
     text = Path(sizes).read_text()
     for trial in failed:
-        name = f"{CELL}_trial_{'_'.join(f'{v}' for name in INVERTERS for v in trial.design.inverter(name).__dict__.values())}"
+        values = [getattr(trial.design.inverter(name), size) for name in INVERTERS for size in ("wn", "ln", "wp", "lp")]
+        name = f"{CELL}_trial_{'_'.join(str(value) for value in values)}"
         if name in known:
             continue
         lines = ["", "[[case]]", f'name = "{name}"', f'cell = "{CELL}"',

@@ -6,7 +6,8 @@ from ..layout import BREAK, D, G, Canvas, LayoutError, Stack, around, clear
 SLOTS = [
     D("VSS", "VDD"), G("MNA", "MPA", name="a"), D("Q", "Q", name="q_left"), G("MNB", "MPB", name="b"),
     D("VSS", "VDD"), G("MNC", "MPC", name="c"), D("Q", "Q", name="q_right"), G("MNX", "MPX", name="x"),
-    D("VSS", "VDD", name="q_tap"), G("MND", "MPD", name="d"), D("D", "D", name="d_out"),
+    D("VSS", "VDD", name="q_tap"), G("MND1", None, name="d1"), D("DN", "VDD", name="dn", bare=("n",)),
+    G("MND2", "MPD", name="d"), D("D", "D", name="d_out"),
     BREAK,
     D("F", "F", name="f_out"), G("MNF", "MPF", name="f"), D("VSS", "VDD"), G("MNE", "MPE", name="e"),
     D("E", "E", name="e_out"),
@@ -23,9 +24,10 @@ SLOTS = [
 
 # The largest sizes that the generator draws clean, as the schematic writes them. Every device is at
 # least Act.a wide and Gat.a long. The ganged stage and the decoders fold a device wider than its row,
-# and a device of the output stage must fit its row.
+# but the series stack of INV_d, like a device of the output stage, must fit its row.
 RANGE = [
-    (("MNA", "MPA", "MNB", "MPB", "MNC", "MPC", "MNX", "MPX", "MND", "MPD", "MNE", "MPE", "MNF", "MPF"), "2.4u", "20u"),
+    (("MNA", "MPA", "MNB", "MPB", "MNC", "MPC", "MNX", "MPX", "MPD", "MNE", "MPE", "MNF", "MPF"), "2.4u", "20u"),
+    (("MND1", "MND2"), None, "20u"),
     (("MNEN", "MPEN", "MNCO", "MPCO", "MNSD", "MNSE", "MNSF", "MPSD", "MPSE", "MPSF", "MNS", "MPS"), None, "0.5u"),
 ]
 

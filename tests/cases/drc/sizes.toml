@@ -379,7 +379,8 @@ MNC = 0.15
 MPC = 0.15
 MNX = 0.15
 MPX = 0.15
-MND = 0.15
+MND1 = 0.15
+MND2 = 0.15
 MPD = 0.15
 MNE = 0.15
 MPE = 0.15
@@ -406,7 +407,8 @@ MNC = 0.13
 MPC = 0.13
 MNX = 0.13
 MPX = 0.13
-MND = 0.13
+MND1 = 0.13
+MND2 = 0.13
 MPD = 0.13
 MNE = 0.13
 MPE = 0.13
@@ -428,7 +430,7 @@ MPS = 0.13
 [[case]]
 name = "um_fa_gla_1_greatest"
 cell = "um_fa_gla_1"
-reason = "the ganged stage and the decoders at 2.4 by 2.5 um, the output stage as wide as its rows and 0.5 um long"
+reason = "the ganged stage and the decoders at 2.4 by 2.5 um with the series NMOS of INV_d as wide as its row, the output stage as wide as its rows and 0.5 um long"
 [case.widths]
 MNA = 2.40
 MPA = 2.40
@@ -438,7 +440,8 @@ MNC = 2.40
 MPC = 2.40
 MNX = 2.40
 MPX = 2.40
-MND = 2.40
+MND1 = 0.96
+MND2 = 0.96
 MPD = 2.40
 MNE = 2.40
 MPE = 2.40
@@ -465,7 +468,8 @@ MNC = 2.50
 MPC = 2.50
 MNX = 2.50
 MPX = 2.50
-MND = 2.50
+MND1 = 2.50
+MND2 = 2.50
 MPD = 2.50
 MNE = 2.50
 MPE = 2.50
@@ -487,7 +491,7 @@ MPS = 0.50
 [[case]]
 name = "um_fa_gla_1_wide_short"
 cell = "um_fa_gla_1"
-reason = "the ganged stage and the decoders at 2.4 by 0.13 um"
+reason = "the ganged stage and the decoders at 2.4 by 0.13 um, with the series NMOS of INV_d as wide as its row"
 [case.widths]
 MNA = 2.40
 MPA = 2.40
@@ -497,7 +501,8 @@ MNC = 2.40
 MPC = 2.40
 MNX = 2.40
 MPX = 2.40
-MND = 2.40
+MND1 = 0.96
+MND2 = 0.96
 MPD = 2.40
 MNE = 2.40
 MPE = 2.40
@@ -512,7 +517,8 @@ MNC = 0.13
 MPC = 0.13
 MNX = 0.13
 MPX = 0.13
-MND = 0.13
+MND1 = 0.13
+MND2 = 0.13
 MPD = 0.13
 MNE = 0.13
 MPE = 0.13
@@ -532,7 +538,8 @@ MNC = 0.15
 MPC = 0.15
 MNX = 0.15
 MPX = 0.15
-MND = 0.15
+MND1 = 0.15
+MND2 = 0.15
 MPD = 0.15
 MNE = 0.15
 MPE = 0.15
@@ -547,7 +554,8 @@ MNC = 2.50
 MPC = 2.50
 MNX = 2.50
 MPX = 2.50
-MND = 2.50
+MND1 = 2.50
+MND2 = 2.50
 MPD = 2.50
 MNE = 2.50
 MPE = 2.50
@@ -557,7 +565,7 @@ MPF = 2.50
 [[case]]
 name = "um_fa_gla_1_two_fingers"
 cell = "um_fa_gla_1"
-reason = "the ganged stage and the decoders 10 nm wider than their rows, in two fingers each"
+reason = "the ganged stage and the decoders 10 nm wider than their rows, in two fingers each, beside the series NMOS of INV_d as wide as its row"
 [case.widths]
 MNA = 0.97
 MPA = 1.25
@@ -567,7 +575,8 @@ MNC = 0.97
 MPC = 1.25
 MNX = 0.97
 MPX = 1.25
-MND = 0.97
+MND1 = 0.96
+MND2 = 0.96
 MPD = 1.25
 MNE = 0.97
 MPE = 1.25
@@ -582,7 +591,8 @@ MNC = 0.13
 MPC = 0.13
 MNX = 0.13
 MPX = 0.13
-MND = 0.13
+MND1 = 0.13
+MND2 = 0.13
 MPD = 0.13
 MNE = 0.13
 MPE = 0.13
@@ -602,7 +612,8 @@ MNC = 1.93
 MPC = 0.50
 MNX = 2.40
 MPX = 1.24
-MND = 0.96
+MND1 = 0.96
+MND2 = 0.96
 MPD = 2.00
 MNE = 1.20
 MPE = 0.15
@@ -617,7 +628,8 @@ MNC = 1.00
 MPC = 0.14
 MNX = 0.20
 MPX = 2.50
-MND = 0.13
+MND1 = 0.13
+MND2 = 0.13
 MPD = 0.60
 MNE = 0.13
 MPE = 0.13
@@ -637,7 +649,8 @@ MNC = 0.15
 MPC = 0.17
 MNX = 1.20
 MPX = 1.20
-MND = 0.20
+MND1 = 0.20
+MND2 = 0.20
 MPD = 2.00
 MNE = 0.60
 MPE = 0.60
@@ -652,7 +665,8 @@ MNC = 2.00
 MPC = 0.42
 MNX = 1.40
 MPX = 0.70
-MND = 0.13
+MND1 = 0.13
+MND2 = 0.13
 MPD = 0.30
 MNE = 0.18
 MPE = 0.13
@@ -672,7 +686,8 @@ MNC = 0.15
 MPC = 0.15
 MNX = 0.15
 MPX = 0.15
-MND = 0.15
+MND1 = 0.15
+MND2 = 0.15
 MPD = 0.15
 MNE = 0.15
 MPE = 0.15
@@ -687,9 +702,92 @@ MNC = 20.00
 MPC = 20.00
 MNX = 20.00
 MPX = 20.00
-MND = 20.00
+MND1 = 20.00
+MND2 = 20.00
 MPD = 20.00
 MNE = 20.00
 MPE = 20.00
 MNF = 20.00
 MPF = 20.00
+
+[[case]]
+name = "um_fa_gla_1_stack_least"
+cell = "um_fa_gla_1"
+reason = "the series NMOS of INV_d at 0.15 by 0.13 um, the least of the sizing loop's range, beside MPD in two fingers"
+[case.widths]
+MND1 = 0.15
+MND2 = 0.15
+[case.lengths]
+MND1 = 0.13
+MND2 = 0.13
+
+[[case]]
+name = "um_fa_gla_1_stack_widest"
+cell = "um_fa_gla_1"
+reason = "the series NMOS of INV_d at 0.96 um, as wide as its row and the widest that the generator draws, beside MPD in two fingers"
+[case.widths]
+MND1 = 0.96
+MND2 = 0.96
+[case.lengths]
+MND1 = 0.13
+MND2 = 0.13
+
+[[case]]
+name = "um_fa_gla_1_stack_long"
+cell = "um_fa_gla_1"
+reason = "the series NMOS of INV_d 2.5 um long, the longest of the sizing loop's range, beside MPD in two fingers"
+[case.lengths]
+MND1 = 2.50
+MND2 = 2.50
+
+[[case]]
+name = "um_fa_gla_1_stack_mpd_unfolded"
+cell = "um_fa_gla_1"
+reason = "MPD as wide as its row, one device, beside the series NMOS of INV_d at 0.96 by 0.13 um"
+[case.widths]
+MND1 = 0.96
+MND2 = 0.96
+MPD = 1.24
+[case.lengths]
+MND1 = 0.13
+MND2 = 0.13
+MPD = 0.13
+
+[[case]]
+name = "um_fa_gla_1_stack_mpd_narrow"
+cell = "um_fa_gla_1"
+reason = "MPD at 0.15 by 0.13 um, one device narrower than the series NMOS of INV_d beside it at 0.96 by 2.5 um"
+[case.widths]
+MND1 = 0.96
+MND2 = 0.96
+MPD = 0.15
+[case.lengths]
+MND1 = 2.50
+MND2 = 2.50
+MPD = 0.13
+
+[[case]]
+name = "um_fa_gla_1_stack_mpd_split"
+cell = "um_fa_gla_1"
+reason = "MPD 10 nm wider than its row, in two fingers, beside the series NMOS of INV_d at 0.15 by 2.5 um"
+[case.widths]
+MND1 = 0.15
+MND2 = 0.15
+MPD = 1.25
+[case.lengths]
+MND1 = 2.50
+MND2 = 2.50
+MPD = 0.13
+
+[[case]]
+name = "um_fa_gla_1_stack_mpd_folded"
+cell = "um_fa_gla_1"
+reason = "MPD at 2.4 by 2.5 um in two fingers beside the series NMOS of INV_d at 0.15 by 0.13 um"
+[case.widths]
+MND1 = 0.15
+MND2 = 0.15
+MPD = 2.40
+[case.lengths]
+MND1 = 0.13
+MND2 = 0.13
+MPD = 2.50

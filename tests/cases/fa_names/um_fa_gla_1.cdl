@@ -9,7 +9,8 @@ MNC Q CI VSS VSS sg13_lv_nmos w=0.15u l=0.92u
 MPC Q CI VDD VDD sg13_lv_pmos w=0.16u l=0.27u
 MNX Q Q VSS VSS sg13_lv_nmos w=0.44u l=0.22u
 MPX Q Q VDD VDD sg13_lv_pmos w=0.61u l=0.13u
-MND D Q VSS VSS sg13_lv_nmos w=0.15u l=1.50u
+MND1 DN Q VSS VSS sg13_lv_nmos w=0.15u l=0.75u
+MND2 D Q DN VSS sg13_lv_nmos w=0.15u l=0.75u
 MPD D Q VDD VDD sg13_lv_pmos w=1.24u l=0.13u
 MNE E Q VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MPE E Q VDD VDD sg13_lv_pmos w=0.60u l=0.13u

@@ -1,0 +1,5 @@
+include = "tests/cases/specification/limits.toml"
+
+[[corner]]
+name = "tt"
+vdd = 1.14

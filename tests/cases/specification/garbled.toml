@@ -1,0 +1,3 @@
+include = "tests/cases/specification/limits.toml"
+[[spec]
+name = "x"
