@@ -263,4 +263,4 @@ Sign-off runs each levels bench once for every corner, temperature, supply and m
 Outside CI
 ----------
 
-``make size`` runs outside CI. Its run on the tree of commit 36244c4, with ``--jobs 6`` on six cores beside a two-core CI run, took 1722 s. Each of its nine trials runs the kit's DRC once, ``signoff extract`` once, the gla_levels bench at the seven nominal points, two carry transients, and 90 mismatch runs of the bench when it meets every nominal bound. The rest is the pre-screen on schematic netlists.
+``make size`` runs outside CI. Its run on the tree that became commit 73e77bb, on eight cores beside short unit tests, took 1197 s. Each of its nine trials runs the kit's DRC once, ``signoff extract`` once, the gla_levels bench at the seven nominal points, two carry transients, and 150 mismatch runs of the bench when it meets every nominal bound. The rest is the pre-screen on schematic netlists, which estimates the spreads under mismatch at five points and tables INV_d's stacks beside the single inverters.

@@ -14,7 +14,7 @@ The library holds full adders and a majority gate for the CoreSite rows of sg13g
      - area (um²)
    * - um_fa_gla_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI), from a quaternary ganged node
-     - 26
+     - 27
      - um_fa_gla
      - 50
      - 90.72
@@ -171,7 +171,7 @@ The same chain, run on the extracted netlist at tt, is compared with the typical
      - 111.8
      - 113.2
 
-The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` would refuse a table with its rise and fall exchanged, but the rising and falling carry of each adder differ by only 1% (678 ps and 671 ps a bit for um_fa_gla_1 in its typical Liberty at the sizes of the sizing loop), so it passes the exchanged table for both. Both cases are listed misses in the pending list of sign-off, and no cell now guards the edges of this check. The GLA chain runs 8 ns in each direction, against 4 ns for the mirror adder, because a GLA bit takes about 0.7 ns. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
+The extracted wiring adds about 18% to the schematic's carry. The chain and the Liberty table agree within 6%. The chain differs from the table's own simulation in its input edge, which is the previous bit's output rather than a straight ramp. ``test_extracted_chain_agrees_with_the_typical_liberty`` in ``tests/test_chain.py`` holds both adders to 8% and refuses a table twice as slow. ``test_extracted_chain_refuses_swapped_edges`` would refuse a table with its rise and fall exchanged, but the rising and falling carry differ by only 1% in the mirror adder and by 2% in um_fa_gla_1, so it passes the exchanged table for both. On the tree of commit 73e77bb, ``umpire-adders size-chain um_fa_gla_1 --netlist build/extracted/um_fa_gla_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` gave um_fa_gla_1 657.3 ps rising and 674.1 ps falling a bit on the extracted chain, against 654.7 ps and 667.2 ps in its typical Liberty. Both cases are listed misses in the pending list of sign-off, and no cell now guards the edges of this check. The GLA chain runs 8 ns in each direction, against 4 ns for the mirror adder, because a GLA bit takes about 0.7 ns. The chain figures come from ``umpire-adders size-chain um_fa_mirror_1 --netlist build/extracted/um_fa_mirror_1.spice --lib views/lib/umpire_adders_tt_1p20V_25C.lib`` on the tree of commit 7e771fc.
 
 Hampel adder
 ------------
@@ -262,7 +262,7 @@ The extracted Hampel adder carries 4% to 5% slower than the extracted mirror add
 Input capacitance
 -----------------
 
-The paper reports that each input of the ganged-logic adder drives only one inverter, so that its input capacitance is much lower than the Hampel adder's, a six-fold reduction in its process. The committed typical Liberty gives the figures below, the largest over side states of the charge that the input draws over its swing. ``umpire-adders input-caps`` prints them with their ratios to um_fa_hampel_1, from ``views/lib/umpire_adders_tt_1p20V_25C.lib`` of commit 46fa87a.
+The paper reports that each input of the ganged-logic adder drives only one inverter, so that its input capacitance is much lower than the Hampel adder's, a six-fold reduction in its process. The committed typical Liberty gives the figures below, the largest over side states of the charge that the input draws over its swing. ``umpire-adders input-caps`` prints them with their ratios to um_fa_hampel_1 from ``views/lib/umpire_adders_tt_1p20V_25C.lib``. The rows of um_fa_gla_1 and their ratios come from that command on the tree of commit 73e77bb, and the rows of the other two adders from the same command on the tree of commit 46fa87a. The present Liberty gives the pins of those two adders within 0.007 fF of their rows.
 
 .. list-table:: Input capacitance at tt
    :header-rows: 1
@@ -275,22 +275,22 @@ The paper reports that each input of the ganged-logic adder drives only one inve
      - fall against um_fa_hampel_1
    * - um_fa_gla_1
      - A
-     - 3.856
-     - 3.853
-     - 0.487
-     - 0.500
+     - 4.682
+     - 4.680
+     - 0.591
+     - 0.608
    * - um_fa_gla_1
      - B
-     - 3.993
-     - 3.990
-     - 0.488
-     - 0.487
+     - 4.776
+     - 4.774
+     - 0.584
+     - 0.583
    * - um_fa_gla_1
      - CI
-     - 3.957
-     - 3.954
-     - 0.623
-     - 0.616
+     - 4.805
+     - 4.803
+     - 0.756
+     - 0.749
    * - um_fa_mirror_1
      - A
      - 7.631
@@ -328,14 +328,16 @@ The paper reports that each input of the ganged-logic adder drives only one inve
      - 1
      - 1
 
-At 1.2 V the ganged-logic adder loads a driver about half as much as the Hampel adder on A and B, and 0.62 times as much on CI, a reduction of 1.6 to 2.1 times, not six. Each input still drives one inverter, but the sizing loop made INV_a, INV_b and INV_c long-channel devices to hold the levels of Q from -40 C to 125 C (the document "Sizing of the GLA adder"), and their gates carry the charge. The mirror and Hampel adders have the same pull-downs and widths within a few percent on the carry path, so their pins differ by at most 6%.
+At 1.2 V the ganged-logic adder loads a driver about 0.6 times as much as the Hampel adder on A and B, and 0.75 times as much on CI, a reduction of 1.3 to 1.7 times, not six. Each input still drives one inverter, but the sizing loop made INV_a, INV_b and INV_c long-channel devices to hold the levels of Q from -40 C to 125 C (the document "Sizing of the GLA adder"), and their gates carry the charge. The mirror and Hampel adders have the same pull-downs and widths within a few percent on the carry path, so their pins differ by at most 6%.
 
-The ratio on CI was measured a second time by a method the characteriser does not use. ``capacitance.slow_ramp`` raises CI over 10 ns and lowers it again on the extracted netlist in each of the four side states of A and B, lets ngspice integrate the current of CI's source over each edge with its own ``.meas tran ... INTEG``, and takes the largest charge over side states divided by the supply. It gave 3.955 fF rising and 3.954 fF falling for um_fa_gla_1 and 6.333 fF and 6.335 fF for um_fa_hampel_1, a ratio of 0.625 rising and 0.624 falling against 0.623 and 0.616 from the Liberty. ``tests/test_capacitance.py`` holds each cell's CI and the GLA adder's ratio to the mirror and Hampel adders within 10% of the Liberty, which catches a factor of 2. Both methods measure the same charge on the same netlist and models, so the comparison checks the characteriser's windows, signs and units, not the extraction.
+The ratio on CI was measured a second time by a method the characteriser does not use. ``capacitance.slow_ramp`` raises CI over 10 ns and lowers it again on the extracted netlist in each of the four side states of A and B, lets ngspice integrate the current of CI's source over each edge with its own ``.meas tran ... INTEG``, and takes the largest charge over side states divided by the supply. On the tree of commit 73e77bb it gave 4.806 fF rising and 4.805 fF falling for um_fa_gla_1 and 6.333 fF and 6.335 fF for um_fa_hampel_1, a ratio of 0.759 rising and 0.758 falling against 0.756 and 0.749 from the Liberty. ``tests/test_capacitance.py`` holds each cell's CI and the GLA adder's ratio to the mirror and Hampel adders within 10% of the Liberty, which catches a factor of 2. Both methods measure the same charge on the same netlist and models, so the comparison checks the characteriser's windows, signs and units, not the extraction.
 
 GLA adder layout
 ----------------
 
-The generator places um_fa_gla_1 in five islands of diffusion: the ganged stage with INV_x and INV_d, the decoders INV_f and INV_e, the EN and CO inverters, the sum gate, and the output inverter. Q is one Metal1 wire over the ganged stage, and Q's poly runs on the middle track from INV_x to INV_e. D and F reach the sum gate on Metal2.
+The generator places um_fa_gla_1 in five islands of diffusion: the ganged stage with INV_x and INV_d, the decoders INV_f and INV_e, the EN and CO inverters, the sum gate, and the output inverter. A folded device can part an island in two, as the folding rules below describe. At the committed sizes MNX takes two fingers, and the break after them leaves INV_d in an island of its own, so the cell has six. Q is one Metal1 wire over the ganged stage, and Q's poly runs on the middle track from INV_x to INV_e. D and F reach the sum gate on Metal2.
+
+INV_d's NMOS is drawn as the series NMOS of a NAND gate is. After the VSS column, MND1 stands alone in the NMOS row. The next column is bare DN diffusion in the NMOS row and a VDD contact in the PMOS row. MND2 and MPD share the gate column after it, and the D column follows. MND1's poly is carried up to the middle track, where Q's poly joins it. MND1 and MND2 are never folded, and the generator refuses either one wider than the NMOS row (0.96 um). MPD wider than the PMOS row (1.24 um) is folded alone. Its first finger shares the gate column with MND2, and the other fingers continue in the PMOS row past the D column.
 
 .. list-table:: Range of the GLA adder's generator
    :header-rows: 1
@@ -343,18 +345,21 @@ The generator places um_fa_gla_1 in five islands of diffusion: the ganged stage 
    * - devices
      - width (um)
      - length (um)
-   * - MNA to MPF (the ganged stage, INV_x and the decoders)
+   * - MNA to MPF except MND1 and MND2 (the ganged stage, INV_x and the decoders)
      - 0.15 to 2.4
+     - 0.13 to 20
+   * - MND1 and MND2 (the series NMOS of INV_d)
+     - 0.15 to the row, 0.96
      - 0.13 to 20
    * - MNEN to MPS (the EN and CO inverters, the sum gate and the output inverter)
      - 0.15 to the row, 0.96 for NMOS and 1.24 for PMOS
      - 0.13 to 0.5
 
-A width must lie on the 5 nm grid and a length on a multiple of 10 nm, since each gate is centred on its column. The generator refuses any other size and names the line of the schematic. Lengths reach 20 um because the inv_f_oversized_logic fault draws MPF 16.8 um long.
+A width must lie on the 5 nm grid and a length on a multiple of 10 nm, since each gate is centred on its column. The generator refuses any other size and names the line of the schematic. Lengths reach 20 um so that the generator draws the inv_f_oversized_logic fault, which makes MPF 24 times as long as the committed schematic (3.12 um at the committed sizes, 16.8 um at the first ones).
 
 A device wider than its row is drawn as the fewest fingers that fit the row, with widths as equal as the grid allows that sum to the device's width exactly. The fingers share diffusion and alternate the columns on either side of the gate, so the stack holds copies of those columns. An odd count of fingers ends on the right column itself, and an even count on a copy of the left one. That copy ends the island where the right column has no other gate. Where the left column has no other gate, the fingers start on a copy of the right column instead, and otherwise a break parts the last copy from the right column. A row whose device fits takes one finger, the one that touches the fewest copies of a signal column. The fingers' gates are joined by poly on the middle track, and each copy of a signal column is joined to its column in Metal1. The schematic keeps one device of the whole width, because the LVS of sign-off merges parallel devices.
 
-At the committed sizes the cell is drawn as before. The generator checks three parts of that wiring against the drawn stack, and draws a part whose committed form no longer keeps its spaces in a spread form, with columns moved apart where it needs room.
+The generator checks three parts of the wiring against the drawn stack, and draws a part whose committed form no longer keeps its spaces in a spread form, with columns moved apart where it needs room. At the committed sizes all three parts keep their committed form.
 
 .. list-table:: Committed and spread wiring of um_fa_gla_1
    :header-rows: 1
@@ -374,4 +379,4 @@ At the committed sizes the cell is drawn as before. The generator checks three p
 
 Three repairs apply to every form. Beside a column that is bare in a row, the wider device keeps the 0.23 um of diffusion past its gate that Act.c asks for. A gap narrower than M1.b between two pads on one wire is filled. The poly of a row that ends short of a bridge or a contact pad of its own gate by less than Gat.b is carried to it.
 
-``tests/cases/drc/sizes.toml`` lists twelve cases of um_fa_gla_1. Four are mutants of the committed schematic that drew DRC errors before these repairs (MPSD 0.28 um wide, MNSF 0.26 um long, MNSD and MNSE 0.18 um wide). The others are the corners of the range, two sets of folded widths, a point of the schematic search and the longest gates. All twelve pass the kit's DRC in ``make drc-cases``. They also passed LVS in one run of ``signoff run signoff/cases.toml --only lvs``, which CI does not repeat.
+``tests/cases/drc/sizes.toml`` lists 19 cases of um_fa_gla_1. Four are mutants of the committed schematic that drew DRC errors before these repairs (MPSD 0.28 um wide, MNSF 0.26 um long, MNSD and MNSE 0.18 um wide). Eight are the corners of the range, two sets of folded widths, a point of the schematic search and the longest gates. Where those cases make the ganged stage and the decoders 2.4 um or 0.97 um wide, MND1 and MND2 are 0.96 um, the widest that the generator draws. The last seven size INV_d alone. Three set its series NMOS at 0.15 by 0.13 um, 0.96 um wide or 2.5 um long, beside MPD at 1.50 by 0.32 um in two fingers. Four set MPD beside the stack, as one device 1.24 um or 0.15 um wide and in two fingers at 1.25 um and 2.4 um. On the tree of commit 73e77bb, ``umpire-adders draw-cases`` followed by ``signoff run signoff/cases.toml --only drc`` (the steps of ``make drc-cases``) passed all 19 in the kit's DRC, and ``--only lvs``, which CI does not run, passed them in LVS.

@@ -49,7 +49,7 @@ Timing is given for every pin pair at three points of the Liberty grid: the smal
 
 The leakage is that of the worst input state at each corner. The switching energy is that of an edge on the carry input in the slowest side state at the middle point, summed over every output that the edge moves. The characteriser splits an edge's energy evenly among those outputs and subtracts the loads' CV², so the sum is the energy inside the cell.
 
-A GLA cell's page gives each row of the specification that the levels table measures at its binding line, the line nearest the row's limit (the least value of a min row, the largest of a max row, the first line on a tie), with the levels q0 to q3 and the least margin there. Rows of output errors that find no wrong output anywhere are named in one sentence instead. The mismatch samples of the table use the sizing loop's seeds 1001 to 1030, so they differ from sign-off's. A static full adder's page compares its area, carry delay and input capacitance at tt at the middle point with um_fa_gla_1 and with the bit that Yosys maps to sg13g2_stdcell alone. The majority cell's comparison with the kit's gates for its function comes with the script that maps every function of the library to the kit's gates. The GLA adder's own page gives no comparison table, because a third table of rows would take it past the page bound, so its comparison with the kit's bit stands on the pages of the static adders.
+A GLA cell's page gives each row that the levels table measures at its binding line, the line nearest the row's limit (the least value of a min row, the largest of a max row, the first line on a tie), with the levels q0 to q3 and the least margin there. The rows are those of the sign-off configuration (``signoff/umpire.toml``, source P) beside those of the locked specification that it includes (source L). A row judged on the mean less three sample deviations of its samples (statistic = "3sigma") is given at the point whose samples come nearest its limit, with that statistic as its value and no levels or margin, because no one sample holds them. Rows of output errors that find no wrong output anywhere are named in one sentence instead, as every output_errors row where each of them is clean. The mismatch samples of the table use the sizing loop's seeds 1001 to 1030, so they differ from sign-off's. A static full adder's page compares its area, carry delay and input capacitance at tt at the middle point with um_fa_gla_1 and with the bit that Yosys maps to sg13g2_stdcell alone. The majority cell's comparison with the kit's gates for its function comes with the script that maps every function of the library to the kit's gates. The GLA adder's own page gives no comparison table, because a third table of rows would take it past the page bound, so its comparison with the kit's bit stands on the pages of the static adders.
 
 The full tables are in the Liberty files, and the levels of every state at every point of um_fa_gla_1 in the document "Sizing of the GLA adder", section "Levels at every point", which the pages cite.
 
@@ -72,7 +72,7 @@ A page is one A4 page at 10 pt on 12.5 pt lines with 20 mm margins. The text are
    * - between two blocks
      - half a line
 
-The generator refuses a page of more than 58 lines and a picture of more than 100 kB. The pages that ``make datasheets`` built in the two-core CI run of commit 4d7db2a, equal to the committed ones, fill 55.5 lines for um_fa_gla_1, 50.5 for um_maj3_gla_1, 46 for um_fa_hampel_1 and 45 for um_fa_mirror_1.
+The generator refuses a page of more than 58 lines and a picture of more than 100 kB. The pages that ``make datasheets`` built on the tree of commit 73e77bb, equal to the committed ones, fill 57.5 lines for um_fa_gla_1, 48.5 for um_maj3_gla_1, 46 for um_fa_hampel_1 and 45 for um_fa_mirror_1.
 
 Pictures
 --------
@@ -103,6 +103,6 @@ Checks
      - 11.80 fJ on the page against 11.83 fJ rising, 17.62 fJ against 17.63 fJ falling, within 3%
    * - leakage of um_fa_gla_1's worst input state (!A&!B&CI) at tt
      - an operating point of the extracted netlist
-     - 65.76 uW both, within 1%
+     - 56.14 uW both, within 1%
 
-The same file tests the choices in both orders of unequal values (the slowest side state and edge, the worst leakage state, the least margin and the largest current of a row), the nearest grid point on a log scale, the edge energy's outputs, and the errors of a cell missing from the Liberty, a garbled table, a levels table of another netlist, a missing GDS and a garbled report of the kit's bit, each of which leaves the output folder as it was. The figures above come from those tests on the tree of commit 4d7db2a, read from their values with a short script that was not committed, and the same tests passed in its two-core CI run.
+The same file tests the choices in both orders of unequal values (the slowest side state and edge, the worst leakage state, the least margin and the largest current of a row, and the point whose samples have the least mean less three deviations), the mean less three deviations written out for three samples, the nearest grid point on a log scale, the edge energy's outputs, and the errors of a spread over one sample or over a line without a seed, a statistic that a page cannot state, a cell missing from the Liberty, a garbled table, a levels table of another netlist, a missing GDS and a garbled report of the kit's bit, each of which leaves the output folder as it was. The figures above come from those tests, read from their values with a short script that was not committed, on the tree of commit 4d7db2a for um_fa_mirror_1, whose views have not changed since, and on that of commit 73e77bb for um_fa_gla_1.

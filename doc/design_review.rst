@@ -1,7 +1,7 @@
 Design review
 =============
 
-The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, findings R22 to R24 on the first drawn cells, R25 to R29 on those changes, and R30 to R36 on the work that follows them, with the change to the plan that each of them brought. Of R30 to R36, the table gives R31 and R35, whose part (the datasheets) is built, and the others get their rows with their parts. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off.
+The document "Design review of the plan" lists findings R1 to R21 on the plan of the library, made before design work began, findings R22 to R24 on the first drawn cells, R25 to R29 on those changes, and R30 to R36 on the work that follows them, with the change to the plan that each of them brought. Of R30 to R36, the table gives R31 and R35, whose part (the datasheets) is built, and the others get their rows with their parts. The table below gives, for every finding, the case that would have failed, its severity, the fix, and the test, row or run of this project that covers it. Where the part that will cover a finding is not built yet, the row names that part, and the part stands on the pending list of sign-off. The section "Slow-corner mismatch" gives a fault that the project's own rows now judge, and the review of its repair.
 
 Findings
 --------
@@ -18,8 +18,8 @@ Findings
    * - R1
      - CO taken straight from INV_e settles 0.13 V to 0.17 V from a rail at ss and slews for nanoseconds, so a sizing that meets the margin row still fails logic.
      - blocker
-     - CO and X are restored by two inverters after the decoder (26 transistors in um_fa_gla_1, 14 in um_maj3_gla_1).
-     - ``test_majority_is_restored_twice_after_inv_e`` and ``test_adder_restores_co_from_en_and_forms_the_sum_from_f_d_and_en`` in ``tests/test_cdl.py`` hold the topologies of um_maj3_gla_1 and um_fa_gla_1 (26 transistors, CO restored by an inverter on EN). LVS matches the 26 devices of the drawn adder, and the logic check of sign-off passes both cells at tt and ss on their extracted netlists.
+     - CO and X are restored by two inverters after the decoder (26 transistors in um_fa_gla_1, 27 since INV_d's NMOS is two devices in series, and 14 in um_maj3_gla_1).
+     - ``test_majority_is_restored_twice_after_inv_e`` and ``test_adder_restores_co_from_en_and_forms_the_sum_from_f_d_and_en`` in ``tests/test_cdl.py`` hold the topologies of um_maj3_gla_1 and um_fa_gla_1 (27 transistors, CO restored by an inverter on EN). LVS matches the 27 devices of the drawn adder, and the logic check of sign-off passes both cells at tt and ss on their extracted netlists.
    * - R2
      - Cells without a cell_footprint are equivalent, so the resizer can swap a GLA adder for a mirror adder or drop a library cell from the tour block.
      - major
@@ -44,7 +44,7 @@ Findings
      - Six GLA cells at 0.3 mA on one half span overload a Metal1 rail that carries 0.44 mA.
      - major
      - A static-current row of 60 uA for each GLA cell, and the study's rail current.
-     - The rows maj3_gla_static_current and gla_static_current, judged at tt and ss by the maj3_levels and gla_levels benches on the extracted netlists. The adder draws at most 49.227 uA at tt and 24.966 uA at ss, and the majority cell 34.494 uA and 17.437 uA (the levels document). ``test_current_with_no_input_high_is_the_holding_nmos`` and ``test_adder_current_against_the_ground_return_of_a_settled_transient`` in ``tests/test_levels.py`` compare one state's current of each cell with a second simulation. The leakage states of the committed libraries, from the characteriser's operating points of the extracted um_fa_gla_1, give at most 59.07 uW at tt (49.2 uA) and 26.96 uW at ss (25.0 uA).
+     - The rows maj3_gla_static_current and gla_static_current, judged at tt and ss by the maj3_levels and gla_levels benches on the extracted netlists. The adder draws at most 46.784 uA at tt and 21.360 uA at ss (the document "Sizing of the GLA adder"), and the majority cell 34.494 uA and 17.437 uA (the levels document). ``test_current_with_no_input_high_is_the_holding_nmos`` and ``test_adder_current_against_the_ground_return_of_a_settled_transient`` in ``tests/test_levels.py`` compare one state's current of each cell with a second simulation. The leakage states of the committed libraries, from the characteriser's operating points of the extracted um_fa_gla_1, give at most 56.14 uW at tt (46.8 uA) and 23.07 uW at ss (21.4 uA).
    * - R7
      - The sizing loop had no stated bounds, so it would size for margin alone.
      - minor
@@ -69,7 +69,7 @@ Findings
      - At 60 uA a cell, a row of narrow GLA cells still overloads the rail, because the rail beside a strap feeds 75.6 um of cells.
      - major
      - A static-current row of 5.8 uA per um of drawn width for every GLA cell.
-     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). um_fa_gla_1 was sized on its schematic to at most 50 uA and is drawn 14.88 um wide (``umpire-adders draw``). The gla_levels bench measures 3.308 uA/um at tt and 1.678 uA/um at ss, and at most 3.693 uA/um at -40 C and 125 C, which meet the rows gla_static_current_per_width and gla_static_current_temperature. ``tests/test_gla_hand.py`` checks that schematic current in one state against a sum of single-device currents to 0.1%. ``test_adder_current_per_width_either_side_of_the_row`` in ``tests/test_levels.py`` gives the bench 5.801 uA/um and 5.799 uA/um.
+     - The rows gla\_, gla2\_ and maj3_gla_static_current_per_width. um_maj3_gla_1 failed this row and was resized (see the cases below). um_fa_gla_1 is sized by its loop and drawn 24.00 um wide (``umpire-adders draw``). The gla_levels bench measures 1.949 uA/um at tt and 0.890 uA/um at ss, and at most 2.088 uA/um at -40 C and 125 C, which meet the rows gla_static_current_per_width and gla_static_current_temperature. ``tests/test_gla_hand.py`` checks the schematic's current in one state against a sum of single-device currents, with INV_d's series stack taken as one pull-down, to 0.1%. ``test_adder_current_per_width_either_side_of_the_row`` in ``tests/test_levels.py`` gives the bench 5.801 uA/um and 5.799 uA/um.
    * - R12
      - um_fa_gla_2 had no GLA rows, and um_maj3_gla_1 no mismatch row.
      - major
@@ -104,7 +104,7 @@ Findings
      - The sizing loop could choose a point that fails the mismatch rows.
      - major
      - A feasible point also decodes every output right in 30 samples at tt, with a least sample margin of at least 10 mV.
-     - The loop samples every trial that meets the nominal bounds 30 times at tt at 25 C, -40 C and 125 C with its seeds 1001 to 1030. ``test_a_sample_just_past_its_bounds_is_refused`` rejects a trial with one sample at 9.9 mV or one wrong output. In ``runs/gla_sizing.csv`` trial 8 met every nominal bound and was rejected on a sample margin just under 10 mV at tt 125 C.
+     - The loop samples every trial that meets the nominal bounds 30 times at tt at 25 C, -40 C and 125 C and at ss at -40 C and 125 C with its seeds 1001 to 1030. ``test_a_sample_just_past_its_bounds_is_refused`` rejects a trial with one sample at 9.9 mV or one wrong output. In ``runs/gla_sizing.csv`` trials 1, 3 and 5 met every nominal bound and were rejected on sample margins of 5.4 mV to 8.1 mV at ss -40 C.
    * - R19
      - Mapping every half adder to um_ha_1 would break each study run's master check.
      - major
@@ -119,17 +119,17 @@ Findings
      - 5.8 uA/um is all of Metal1's average-current allowance, with nothing left for switching current.
      - minor
      - The row stays, and sizing aims at 4.1 uA/um.
-     - The loop takes trials at or below 4.1 uA/um at tt 125 C before faster ones above it (``test_the_aim_comes_before_the_delay``), and its table gives every trial's current per um there. The chosen um_fa_gla_1 draws at most 2.434 uA/um at tt 125 C, and the doc "Sizing of the GLA adder" states the switching that the rest of the rail covers. um_maj3_gla_1 was sized below 4.1 uA/um on its schematic (see below).
+     - The loop takes trials at or below 4.1 uA/um at tt 125 C before faster ones above it (``test_the_aim_comes_before_the_delay``), and its table gives every trial's current per um there. The chosen um_fa_gla_1 draws at most 2.088 uA/um at tt 125 C, and the doc "Sizing of the GLA adder" states the switching that the rest of the rail covers. um_maj3_gla_1 was sized below 4.1 uA/um on its schematic (see below).
    * - R22
      - um_fa_gla_1, sized at tt 25 C and ss 125 C alone, decodes wrong at -40 C and 125 C and at ss 25 C.
      - blocker
      - Margin, output-error and current-per-width rows at -40 C and 125 C, and margin rows with the typical supply 5% low and high, for every GLA cell.
-     - The rows gla\_ and maj3_gla\_ \*_temperature and \*_supply, judged by sign-off on the extracted cells. The sizing loop found three feasible trials of nine and the chosen one meets every gla\_ row of um_fa_gla_1 at -40 C, 125 C and both supplies. The gla2\_ rows wait for um_fa_gla_2.
+     - The rows gla\_ and maj3_gla\_ \*_temperature and \*_supply, judged by sign-off on the extracted cells. The sizing loop found five feasible trials of nine and the chosen one meets every gla\_ row of um_fa_gla_1 at -40 C, 125 C and both supplies. The gla2\_ rows wait for um_fa_gla_2.
    * - R23
      - The adder's generator drew DRC errors at four legal sizes, so the loop would have failed on geometry.
      - major
      - The generator draws a clean cell at every size in the loop's range, and a trial that fails DRC stops the loop at its end.
-     - The four mutant sizes and eight sizes over the range are cases in ``tests/cases/drc/sizes.toml``, checked by ``make drc-cases`` in CI, and each trial of the loop is checked by the kit's DRC (all nine passed). ``doc/cells.rst`` gives the generator's range and how it folds wide devices.
+     - The four mutant sizes, eight sizes over the range and seven sizes of INV_d's series stack are cases in ``tests/cases/drc/sizes.toml``, checked by ``make drc-cases`` in CI, and each trial of the loop is checked by the kit's DRC (all nine passed). ``doc/cells.rst`` gives the generator's range and how it folds wide devices.
    * - R24
      - Characterisation of ten cells overruns its budget.
      - major
@@ -139,7 +139,7 @@ Findings
      - Mismatch was judged only at 25 C, where the margin is widest.
      - major
      - Mismatch rows at -40 C and 125 C at tt, and the loop's samples at all three temperatures.
-     - The rows gla_margin_mismatch_temperature and gla_output_errors_mismatch_temperature, judged by sign-off with 30 samples, and the loop's three sample points (``test_bounds_follow_the_binding_rows``). The chosen trial kept 17.2, 14.9 and 13.8 mV over the loop's samples at 25 C, -40 C and 125 C.
+     - The rows gla_margin_mismatch_temperature and gla_output_errors_mismatch_temperature, judged by sign-off with 30 samples, and the loop's sample points, three at tt and two at ss (``test_bounds_follow_the_binding_rows``). The chosen trial kept 28.2, 30.7 and 28.4 mV over the loop's samples at tt at 25 C, -40 C and 125 C, and 16.3 and 24.0 mV at ss at -40 C and 125 C.
    * - R26
      - A third off the transient does not close the CI budget.
      - major
@@ -198,3 +198,60 @@ A second reading of the plan and the specification raised five cases. Each had a
    * - 5
      - A footprint for each cell stops the tools from using the double-drive adders.
      - Not run here, because the library has no Liberty and no second drive yet. Footprints are named after the topology, and the pending rows of um_fa_gla_2 and um_fa_mirror_2 state that each shares the footprint of its single-drive cell.
+
+Slow-corner mismatch
+--------------------
+
+.. list-table::
+   :header-rows: 0
+   :widths: 16 84
+
+   * - fault
+     - um_fa_gla_1 decoded wrong in about 5% of mismatch samples at ss, 1.08 V, -40 C, where INV_d's minimum-area NMOS spread its threshold by 12 mV against a 26 mV margin. The project's rows gla_*_mismatch_slow judge it now.
+
+The repair draws INV_d's NMOS as two short devices in series and lets the sizing loop sample at ss (document "Sizing of the GLA adder"). One reviewer who had no part in it read the requirements, the plan and the planned change, worked cases on copies of the extracted cell, and found the following. Each finding was checked here before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Sizes chosen outside the loop fail the loop's own sample bound (9.9 mV at ss -40 C), so the committed cell is no trial of ``runs/gla_sizing.csv``.
+     - blocker
+     - The loop sizes the stacked cell, and its choice is written back.
+     - Trial 7 of ``runs/gla_sizing.csv`` is in ``cells/um_fa_gla_1.cdl``, and ``test_loop_agrees_with_the_bench_that_signoff_runs`` holds the loop's figures to sign-off's bench.
+   * - 2
+     - The F window binds at ss -40 C, and a set of 30 samples can pass the loop's 10 mV bound while its mean less three sigma lies near zero.
+     - major
+     - The loop also judges the 3sigma row on its own samples.
+     - ``test_a_spread_past_its_row_is_refused_at_its_points`` in ``tests/test_sizing.py``. Trial 7 keeps 11.7 mV at ss -40 C, and sign-off's row gives 7.4 mV.
+   * - 3
+     - The pending row of the 3sigma row and the INV_f patches go stale once the cell changes.
+     - major
+     - The row is dropped once met, and the write-back writes both patches again.
+     - Sign-off's check of pending rows and ``tests/test_faults.py``.
+   * - 4
+     - The least of six margins spreads less than the window that decides it, so its mean less three sigma reads high.
+     - minor
+     - The loop takes the mean less three sigma of every window margin as well. Sign-off's row stays on the least margin, which the bench prints and the issue names.
+     - The same test, with the D and F windows past the bound.
+   * - 5
+     - The datasheet's sample lines use the loop's seeds, not sign-off's, so its figures differ from sign-off's.
+     - minor
+     - None. The pages are built before sign-off from the committed levels table (R31), and each sample line names its seed.
+     - The document "Datasheets", section "Content".
+   * - 6
+     - The pre-screen proposes stack devices wider than their row, which the generator refuses.
+     - minor
+     - No table entry, move or scaled design holds a stack device wider than its row.
+     - ``test_no_stack_device_wider_than_its_row`` in ``tests/test_sizing.py``.
+   * - 7
+     - Figures of the old cell stand in the documents, the README and the budget.
+     - minor
+     - Each is measured again on the new cell. The cell stays 50 sites wide, so the 52-site goal of um_fa_gla_2 stands.
+     - The documents of this change.

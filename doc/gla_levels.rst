@@ -17,9 +17,9 @@ Every figure below comes from ``signoff run signoff/umpire.toml --only spec`` at
 um_fa_gla_1
 -----------
 
-um_fa_gla_1 is now sized by its sizing loop, and the figures of the bench at every point of its rows (Q in each state, thresholds, margins, supply current and mismatch) are given in the document "Sizing of the GLA adder", section "Levels at every point", from the sign-off run of the two-core CI run of commit 36244c4.
+um_fa_gla_1 is now sized by its sizing loop, and the figures of the bench at every point of its rows (Q in each state, thresholds, margins, supply current and mismatch) are given in the document "Sizing of the GLA adder", section "Levels at every point", from the levels table and the sign-off run of commit 73e77bb.
 
-At its first sizes, chosen at tt 25 C and ss 125 C alone, the bench gave least margins of 62.0 mV at tt and 49.2 mV at ss, but -4.3 mV at tt -40 C, -49.7 mV at tt 125 C and -118.6 mV at ss -40 C, with up to six outputs wrong (trial 0 of ``runs/gla_sizing.csv``, which the sizing loop measures again in every run). Cold moved the thresholds of INV_d and INV_f toward the middle while the levels spread, and heat moved them the other way, because both decoders paired a long device with a short one of the other polarity.
+Trial 0 of ``runs/gla_sizing.csv``, which the sizing loop measures again in every run, holds the cell's first sizes, chosen at tt 25 C and ss 125 C alone, with INV_d's NMOS of 1.50 um drawn as the cell's stack of two devices half as long. The bench gives it least margins of 62.0 mV at tt and 53.0 mV at ss, but -4.3 mV at tt -40 C, -49.7 mV at tt 125 C and -118.6 mV at ss -40 C, with up to six outputs wrong. Cold moved the thresholds of INV_d and INV_f toward the middle while the levels spread, and heat moved them the other way, because both decoders paired a long device with a short one of the other polarity.
 
 um_maj3_gla_1
 -------------
@@ -88,7 +88,7 @@ The unit tests of the bench give margins of 25.1 mV and 24.9 mV and currents of 
 Levels table
 ------------
 
-``umpire-adders levels`` runs the levels bench of each GLA cell on its extracted netlist at the points and seeds at which the cell's rows are judged, stretch rows included, and writes ``runs/levels_um_fa_gla_1.csv`` and ``runs/levels_um_maj3_gla_1.csv``. A row without samples gives a line at each corner, or at the corners it names, with the temperatures and supplies of its ``at`` table in place of the corner's own. A row with samples gives a line at tt, or at the corners it names, for each of the sizing loop's seeds 1001 to 1030 with the kit's mismatch models. These are not sign-off's seeds, so the sample lines differ from the mismatch figures above. Each cell has 97 lines, the seven nominal points of its rows followed by 30 samples at each of tt 25 C, -40 C and 125 C.
+``umpire-adders levels`` runs the levels bench of each GLA cell on its extracted netlist at the points and seeds at which the cell's rows are judged, stretch rows included, with the rows of the sign-off configuration beside those of the locked specification that it includes, and writes ``runs/levels_um_fa_gla_1.csv`` and ``runs/levels_um_maj3_gla_1.csv``. A row without samples gives a line at each corner, or at the corners it names, with the temperatures and supplies of its ``at`` table in place of the corner's own. A row with samples gives a line at tt, or at the corners it names, for each of the sizing loop's seeds 1001 to 1030 with the kit's mismatch models. These are not sign-off's seeds, so the sample lines differ from the mismatch figures above. um_maj3_gla_1 has 97 lines, the seven nominal points of its rows followed by 30 samples at each of tt 25 C, -40 C and 125 C. um_fa_gla_1 has 157, with 30 samples more at each of ss -40 C and ss 125 C for the project's rows gla_*_mismatch_slow.
 
 .. list-table:: Columns of a levels table
    :header-rows: 1
@@ -106,9 +106,9 @@ Levels table
 
 The second line of the file names the netlist and the sha256 of its bytes. A test holds that hash to the netlist that the build extracts, so the table must be written again whenever the cell changes. The command writes a table only after all of its runs have succeeded, and two runs on one netlist give identical files.
 
-The committed tables were written by ``umpire-adders levels --jobs 4`` on the extracted netlists of the tree at commit f82d310, whose cells commit 4d7db2a keeps, and took about 35 s for both cells. Their nominal lines agree to the printed digit with the tables of the document "Sizing of the GLA adder", section "Levels at every point", and with the figures of um_maj3_gla_1 above.
+The committed tables were written by ``make levels`` on the extracted netlists of commit 73e77bb. ``umpire-adders levels --jobs 4`` wrote them again byte for byte on that tree in 51 s for both cells, while a six-worker characterisation shared the eight cores. Their nominal lines agree to the printed digit with the tables of the document "Sizing of the GLA adder", section "Levels at every point", and with the figures of um_maj3_gla_1 above.
 
 Fault
 -----
 
-inv_f_oversized_margin lengthens MPF, the PMOS of INV_f, 2.5 times in the CDL (0.13 um to 0.32 um at the sizes of the sizing loop). Its patch comes from ``tests/faults/inv_f_patch.py``, as the patch of inv_f_oversized_logic does with 24 times, and the sizing loop's write-back writes both again. The weaker pull-up lowers INV_f's threshold toward q3. In the sign-off run of the two-core CI run of commit 36244c4, spec:gla_margin caught it with a least margin of 38.5 mV at tt and 10 mV at ss, and inv_f_oversized_logic failed logic in three steps of S at tt and ss. At the first sizes the same multiple (0.70 um to 1.75 um) gave 41.1 mV at tt and 16.5 mV at ss at commit c262033. That multiple was chosen at the first sizes from the bench run on copies of the extracted netlist with MPF lengthened 1.5 to 6 times, from a script that was not committed.
+inv_f_oversized_margin lengthens MPF, the PMOS of INV_f, 2.5 times in the CDL (0.13 um to 0.32 um at the sizes of the sizing loop). Its patch comes from ``tests/faults/inv_f_patch.py``, as the patch of inv_f_oversized_logic does with 24 times, and the sizing loop's write-back writes both again. The weaker pull-up lowers INV_f's threshold toward q3. In the sign-off run of the tree of commit 73e77bb, spec:gla_margin caught it with a least margin of 35.4 mV at tt and 6.5 mV at ss, and inv_f_oversized_logic failed logic in three steps of S at tt. At the first sizes the same multiple (0.70 um to 1.75 um) gave 41.1 mV at tt and 16.5 mV at ss at commit c262033. That multiple was chosen at the first sizes from the bench run on copies of the extracted netlist with MPF lengthened 1.5 to 6 times, from a script that was not committed.

@@ -255,8 +255,8 @@ def test_worst_leakage_against_an_operating_point(tmp_path):
 
 def _root(tmp_path, names=(MIRROR, ADDER)):
     root = tmp_path / "root"
-    files = ["signoff/umpire.limits.toml", "runs/fa_bit.csv", "views/lib/umpire_adders_tt_1p20V_25C.lib",
-             "views/lib/umpire_adders_ss_1p08V_125C.lib"]
+    files = ["signoff/umpire.limits.toml", "signoff/umpire.toml", "runs/fa_bit.csv",
+             "views/lib/umpire_adders_tt_1p20V_25C.lib", "views/lib/umpire_adders_ss_1p08V_125C.lib"]
     for name in names:
         files += [f"cells/{name}.cdl", f"views/lef/{name}.lef", f"build/gds/{name}.gds",
                   f"build/extracted/{name}.spice"]

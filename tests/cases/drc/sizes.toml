@@ -676,7 +676,7 @@ MPF = 0.13
 [[case]]
 name = "um_fa_gla_1_long_gates"
 cell = "um_fa_gla_1"
-reason = "the ganged stage and the decoders at 0.15 by 20 um, the longest that the generator draws, which holds the 16.8 um MPF of the inv_f_oversized_logic fault"
+reason = "the ganged stage and the decoders at 0.15 by 20 um, the longest that the generator draws, which holds MPF lengthened 24 times by the inv_f_oversized_logic fault"
 [case.widths]
 MNA = 0.15
 MPA = 0.15
@@ -713,30 +713,37 @@ MPF = 20.00
 [[case]]
 name = "um_fa_gla_1_stack_least"
 cell = "um_fa_gla_1"
-reason = "the series NMOS of INV_d at 0.15 by 0.13 um, the least of the sizing loop's range, beside MPD in two fingers"
+reason = "the series NMOS of INV_d at 0.15 by 0.13 um, the least of the sizing loop's range, beside MPD at 1.50 by 0.32 um in two fingers"
 [case.widths]
+MPD = 1.50
 MND1 = 0.15
 MND2 = 0.15
 [case.lengths]
+MPD = 0.32
 MND1 = 0.13
 MND2 = 0.13
 
 [[case]]
 name = "um_fa_gla_1_stack_widest"
 cell = "um_fa_gla_1"
-reason = "the series NMOS of INV_d at 0.96 um, as wide as its row and the widest that the generator draws, beside MPD in two fingers"
+reason = "the series NMOS of INV_d at 0.96 um, as wide as its row and the widest that the generator draws, beside MPD at 1.50 by 0.32 um in two fingers"
 [case.widths]
+MPD = 1.50
 MND1 = 0.96
 MND2 = 0.96
 [case.lengths]
+MPD = 0.32
 MND1 = 0.13
 MND2 = 0.13
 
 [[case]]
 name = "um_fa_gla_1_stack_long"
 cell = "um_fa_gla_1"
-reason = "the series NMOS of INV_d 2.5 um long, the longest of the sizing loop's range, beside MPD in two fingers"
+reason = "the series NMOS of INV_d 2.5 um long, the longest of the sizing loop's range, beside MPD at 1.50 by 0.32 um in two fingers"
+[case.widths]
+MPD = 1.50
 [case.lengths]
+MPD = 0.32
 MND1 = 2.50
 MND2 = 2.50
 
