@@ -159,7 +159,7 @@ Every output of every state lies on its truth-table value within 10% of its rail
 
 At ss -40 C the upper side of the F window binds (q2 28.9 mV above INV_f's threshold), with the lower side of the D window next (INV_d's threshold 32.8 mV above q1). At tt 125 C the F window binds at 36.1 mV, and at tt 25 C the upper side of the D window at 42.0 mV. E is never the closest window, as in the review's schematic search. The carry is 1.8 times the first guess's 390.1 ps.
 
-The loop sizes for the carry alone, and INV_d and INV_f lie off the carry path, so their climbs shrink them while the margins hold, which also takes load off Q. The chosen INV_d pulls D down through two 0.22/0.13 um devices in series against a 0.66/0.28 um PMOS, where the cell of commit 5ee5163 had one 0.15/0.13 um NMOS against a 1.78/0.25 um PMOS, and the sum follows D. The typical Liberty of commit 73e77bb gives the slowest A to S arc at 96.6 ps input slew and 23.4 fF as 1691 ps (A falling with B and CI low), against 1067 ps in that of commit 5ee5163, and the slow library 3196 ps against 2403 ps. No row of the specification bounds the sum's delay. The ganged stage sets q1 and q2 127 mV apart at tt, against 174 mV at the first guess (sign-off run at commit c262033), so CI moves Q less far past INV_e's threshold.
+The loop sizes for the carry alone, and INV_d lies off the carry path, so nothing in the loop holds D's drive. The chosen INV_d pulls D down through two 0.22/0.13 um devices in series against a 0.66/0.28 um PMOS, where the cell of commit 5ee5163 had one 0.15/0.13 um NMOS against a 1.78/0.25 um PMOS, and the sum follows D. The typical Liberty of commit 73e77bb gives the slowest A to S arc at 96.6 ps input slew and 23.4 fF as 1691 ps (A falling with B and CI low), against 1067 ps in that of commit 5ee5163, and the slow library 3196 ps against 2403 ps. No row of the specification bounds the sum's delay. The ganged stage sets q1 and q2 127 mV apart at tt, against 174 mV at the first guess (sign-off run at commit c262033), so CI moves Q less far past INV_e's threshold.
 
 Levels at every point
 ---------------------
