@@ -6,7 +6,7 @@ CI must finish within 60 minutes on two cores, and the plan gives it 55. The sta
 Stage times
 -----------
 
-The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69, e5948f4, 10bc84e, 36244c4, 46fa87a, 6804c9e and 4d7db2a beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. The first four runs were made on 2026-12-22 and the run of 36244c4 on 2026-12-23, while the sizing loop ran on the other six cores. The run of 46fa87a was made on 2026-12-23 on a machine that was otherwise nearly idle, with only short tests on the other six cores. The run of 6804c9e was made on 2026-12-23 beside ``taskset -c 2-7 bash .ci/run`` on another fresh clone of the same commit, which ended after 447 s, so the two-core run's build stage shared the machine with a whole CI run and its test stage ran on a nearly idle one. All ended with SIGNOFF OPEN. Every run before 6804c9e ended with exit status 0, and the two runs of 6804c9e reached the end of ``.ci/run`` with no failed step, but their exit status was not recorded. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run. Commit 10bc84e adds um_fa_mirror_1, whose characterisation doubles the adders' share of the build stage, its chain in the tour block, two tests that run the extracted carry chains of both adders in ngspice, and the DRC run of the generators' size cases. Commit 36244c4 resizes um_fa_gla_1 by its sizing loop, adds twelve of its size cases to that DRC run and the tests of the loop and of the review's mutants to pytest, and runs the adder's chain twice as long. Commit 46fa87a adds um_fa_hampel_1, whose characterisation adds a third adder's 1224 transients to the build stage, its chain to the tour block, seven size cases to the DRC run, and the topology, input-capacitance and Hampel chain tests to pytest.
+The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh clone of commits 57a5c69, e5948f4, 10bc84e, 36244c4, 46fa87a, 6804c9e, 4d7db2a and 0d6f1af beside the shared folder, which holds the run to two cores and starts it with an empty HOME. The eight-core column comes from ``bash .ci/run`` on a fresh clone of commit 57a5c69, on this machine's 8 cores. The first four runs were made on 2026-12-22 and the run of 36244c4 on 2026-12-23, while the sizing loop ran on the other six cores. The run of 46fa87a was made on 2026-12-23 on a machine that was otherwise nearly idle, with only short tests on the other six cores. The run of 6804c9e was made on 2026-12-23 beside ``taskset -c 2-7 bash .ci/run`` on another fresh clone of the same commit, which ended after 447 s, so the two-core run's build stage shared the machine with a whole CI run and its test stage ran on a nearly idle one. All ended with SIGNOFF OPEN. Every run before 6804c9e ended with exit status 0, and the two runs of 6804c9e reached the end of ``.ci/run`` with no failed step, but their exit status was not recorded. Commit e5948f4 adds the gla_levels bench and the temperature, supply and mismatch rows of both GLA cells to the sign-off run. Commit 10bc84e adds um_fa_mirror_1, whose characterisation doubles the adders' share of the build stage, its chain in the tour block, two tests that run the extracted carry chains of both adders in ngspice, and the DRC run of the generators' size cases. Commit 36244c4 resizes um_fa_gla_1 by its sizing loop, adds twelve of its size cases to that DRC run and the tests of the loop and of the review's mutants to pytest, and runs the adder's chain twice as long. Commit 46fa87a adds um_fa_hampel_1, whose characterisation adds a third adder's 1224 transients to the build stage, its chain to the tour block, seven size cases to the DRC run, and the topology, input-capacitance and Hampel chain tests to pytest.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +20,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 2 cores, 46fa87a
      - 2 cores, 6804c9e
      - 2 cores, 4d7db2a
+     - 2 cores, 0d6f1af
      - plan, on 2 cores
    * - install (Python environment from PyPI)
      - 5 s
@@ -30,6 +31,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 5 s
      - 6 s
      - 12 s
+     - 14 s
      - 3 min
    * - build (draw, extract, characterise, LEF, Verilog, tour block, datasheets)
      - 134 s
@@ -40,6 +42,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 798 s
      - 424 s
      - 377 s
+     - 375 s
      - 30 min
    * - test (pytest, the size cases' DRC and the sign-off run)
      - 46 s
@@ -50,6 +53,7 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 283 s
      - 394 s
      - 394 s
+     - 395 s
      - 20 min
    * - whole run
      - 185 s
@@ -60,9 +64,10 @@ The two-core columns come from ``HOME= taskset -c 0,1 bash .ci/run`` on a fresh 
      - 1086 s
      - 824 s
      - 783 s
+     - 784 s
      - 55 min
 
-In the test stage of 10bc84e on two cores, pytest took 66 s and the drc check of the five size cases 16 s. In that of 36244c4, pytest took 146 s and the drc check of the seventeen size cases 16 s. Alone on four cores ``make drc-cases`` took 16 s to 18 s for the seventeen cases, and on two cores 22 s to 28 s, against 17 s for the five cases before. The sign-off run took the rest, with the spec check the longest of its checks at 308 s. In the test stage of 46fa87a, pytest took 110 s and the drc check of the 27 size cases 7 s, and the sign-off run took the rest, with the spec check the longest at 128 s. Its build stage was the fastest two-core build so far although it characterises four cells, because the machine was otherwise idle. Commit 6804c9e characterises the same four cells with the adaptive step (see Characterisation below). In its test stage pytest took 138 s, the drc check of the size cases 10 s and the sign-off run the rest, with the spec check the longest at 193 s and the arcs check at 109 s. Commit 4d7db2a adds the datasheets to the build stage, the tests of the datasheets, the levels tables and the report of the kit's full-adder bit to pytest, and the committed pages and pictures to the rebuilt check. Its two-core run was made on 2026-12-23 on a clean clone while the other six cores were nearly idle, and ended with exit status 0 and SIGNOFF OPEN. ``make datasheets`` then took 9.1 s and 9.9 s of wall time under ``taskset -c 0,1`` on the same clone, which is the datasheets' stage time within the build. In the test stage pytest took 166 s for 574 tests, of which the three new test files took 39 s when run alone on the same two cores, and the rebuilt check of 22 views took 1 s.
+In the test stage of 10bc84e on two cores, pytest took 66 s and the drc check of the five size cases 16 s. In that of 36244c4, pytest took 146 s and the drc check of the seventeen size cases 16 s. Alone on four cores ``make drc-cases`` took 16 s to 18 s for the seventeen cases, and on two cores 22 s to 28 s, against 17 s for the five cases before. The sign-off run took the rest, with the spec check the longest of its checks at 308 s. In the test stage of 46fa87a, pytest took 110 s and the drc check of the 27 size cases 7 s, and the sign-off run took the rest, with the spec check the longest at 128 s. Its build stage was the fastest two-core build so far although it characterises four cells, because the machine was otherwise idle. Commit 6804c9e characterises the same four cells with the adaptive step (see Characterisation below). In its test stage pytest took 138 s, the drc check of the size cases 10 s and the sign-off run the rest, with the spec check the longest at 193 s and the arcs check at 109 s. Commit 4d7db2a adds the datasheets to the build stage, the tests of the datasheets, the levels tables and the report of the kit's full-adder bit to pytest, and the committed pages and pictures to the rebuilt check. Its two-core run was made on 2026-12-23 on a clean clone while the other six cores were nearly idle, and ended with exit status 0 and SIGNOFF OPEN. ``make datasheets`` then took 9.1 s and 9.9 s of wall time under ``taskset -c 0,1`` on the same clone, which is the datasheets' stage time within the build. In the test stage pytest took 166 s for 574 tests, of which the three new test files took 39 s when run alone on the same two cores, and the rebuilt check of 22 views took 1 s. Commit 0d6f1af adds the 60 mismatch runs of the gla_levels bench at ss that the project's rows ask for, seven size cases of INV_d's stack and the tests of the stack, the configuration's rows and the pre-screen's fingers. Its two-core run was made on 2026-12-24 on a clean clone while a reference characterisation ran on the other six cores, and ended with exit status 0 and SIGNOFF OPEN. In its test stage pytest took 155 s for 602 tests and the drc check of the 34 size cases 9 s, and in the sign-off run the spec check took 176 s, the arcs check 79 s and the six faults 41 s.
 
 In the sign-off run of e5948f4 on two cores the spec check took 220 s, the longest of all checks, and the six faults 41 s. Its build stage took more than twice as long as that of 57a5c69, though the characteriser did not change between the two commits and ran the same 1848 transients. The characteriser printed 511.1 and 601.3 core-seconds for um_fa_gla_1 at tt and ss, and 171.0 and 188.2 for um_maj3_gla_1, about 2.3 times the figures of the table below. The design review measured a loaded two-core run at 404 to 456 core-seconds a corner for the adder, so the cost of a transient on this machine varies by more than a factor of two from run to run.
 
@@ -258,7 +263,7 @@ The row of 50 core-minutes therefore holds while a transient costs no more than 
 Levels benches
 --------------
 
-Sign-off runs each levels bench once for every corner, temperature, supply and mismatch sample that the cell's rows ask for. Each bench runs 98 times a sign-off run: tt and ss, tt and ss at -40 C and 125 C, tt at 1.14 V and 1.26 V, and 30 mismatch samples at tt at each of 25 C, -40 C and 125 C. A run is one ngspice process with eight operating points and one DC sweep of 1201 points. At commit c262033, one run at tt on one core took 1.54 s for um_fa_gla_1 and 0.85 s for um_maj3_gla_1 (``/usr/bin/time`` under ``taskset -c 3``), so the two benches cost about 235 core-seconds a sign-off run. ``taskset -c 0,1 signoff run signoff/umpire.toml --only spec`` at the same commit took 128 s of wall time, against the 64 s that the spec check took in a whole sign-off run on eight cores. The fault inv_f_oversized_margin runs the row gla_margin alone, at tt and ss.
+Sign-off runs each levels bench once for every corner, temperature, supply and mismatch sample that the cell's rows ask for. The maj3_levels bench runs 98 times a sign-off run: tt and ss, tt and ss at -40 C and 125 C, tt at 1.14 V and 1.26 V, and 30 mismatch samples at tt at each of 25 C, -40 C and 125 C. The gla_levels bench runs 158 times, with 30 samples more at ss at each of -40 C and 125 C for the project's rows gla_*_mismatch_slow. A run is one ngspice process with eight operating points and one DC sweep of 1201 points. At commit c262033, one run at tt on one core took 1.54 s for um_fa_gla_1 and 0.85 s for um_maj3_gla_1 (``/usr/bin/time`` under ``taskset -c 3``), so the two benches cost about 235 core-seconds a sign-off run, and the 60 runs at ss add about 90 more at that cost. ``taskset -c 0,1 signoff run signoff/umpire.toml --only spec`` at the same commit took 128 s of wall time, against the 64 s that the spec check took in a whole sign-off run on eight cores. The fault inv_f_oversized_margin runs the row gla_margin alone, at tt and ss.
 
 Outside CI
 ----------

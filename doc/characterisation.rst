@@ -139,28 +139,33 @@ Reference comparison
 
 ``make characterise-reference`` runs the characteriser with the reference step into ``build/reference/char`` and writes its libraries to ``build/reference/lib``. ``make compare-reference`` (``umpire-adders compare-reference``) then reads the libraries of ``build/lib`` and ``build/reference/lib`` at every corner and compares every entry of every delay, slew and energy table of every cell, each timing and internal_power group matched by its related pin and ``when``, and every capacitance and capacitance range of every input pin. A delay or slew agrees when it lies within 1% of the reference or 0.5 ps, whichever is larger, and an energy or capacitance when it lies within 2%. A cell, pin, group or table missing from either library, a table of another shape or index, or a file that does not parse stops the comparison with an error. It writes the largest difference of each kind as a share of its tolerance, and the entries outside the tolerance grouped by pin, to ``runs/reference_comparison.txt``, which is committed, and exits non-zero when any entry lies outside.
 
-The reference run was started at 16:40 on 2026-12-23 with six workers on the tree that became commit 52d8957, whose reference step and measurements no later commit of this change alters. It took 39 minutes and 12,415 core-seconds for the four cells at both corners. The table gives the comparison of the libraries of commit 935e48f (``runs/reference_comparison.txt``) and, run the same way, that of the libraries committed before the adaptive step (commit 8d8a43e), over 21,840 entries at each corner.
+The reference run was started at 16:40 on 2026-12-23 with six workers on the tree that became commit 52d8957, whose reference step and measurements no later commit of this change alters. It took 39 minutes and 12,415 core-seconds for the four cells at both corners. A second reference run, with six workers on the tree of commit 73e77bb, whose cell um_fa_gla_1 changed, took 48.5 minutes and 15,719 core-seconds beside other runs. The table gives the comparison of the libraries of commit 73e77bb against that run (``runs/reference_comparison.txt``), that of the libraries of commit 935e48f against the first, and, run the same way, that of the libraries committed before the adaptive step (commit 8d8a43e), over 21,840 entries at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - kind
+     - adaptive step, 73e77bb
      - adaptive step, 935e48f
      - fixed step, 8d8a43e
    * - delay
      - none outside, the largest 18% of its tolerance
+     - none outside, the largest 18% of its tolerance
      - 260 outside, the largest 199%
    * - slew
      - none outside, the largest 79%
+     - none outside, the largest 79%
      - none outside, the largest 83%
    * - capacitance
+     - none outside, the largest 6%
      - none outside, the largest 7%
      - none outside, the largest 5%
    * - energy
+     - 108 outside, differences of at most 0.032 fJ
      - 149 outside, differences of at most 0.035 fJ
      - 3910 outside, differences of up to 12.7 fJ
 
-The 149 energies outside their tolerance all belong to um_fa_gla_1's S (107 of them, at input slews of 0.3294 ns to 2.5074 ns) and um_maj3_gla_1's X (42, at 2.5074 ns), and their reference values lie between 0.0002 fJ and 1.26 fJ in size. These are small differences of large terms: the ganged stage of um_maj3_gla_1 draws about 35 uA at tt, so over an edge's window of 13 ns at 2.5 ns input slew the supply delivers about 0.54 pJ, and the energy of -0.145 fJ left after the static current and the load is three ten-thousandths of it. Its tolerance of 2.9 aJ asks the integral of the supply current to hold to five millionths, which the adaptive step does not reach at slow input edges (see "Time step" above). Those entries are listed as a miss in sign-off's pending list. The reference itself moved that energy by 0.14 aJ when that point's step was cut from 6.85 ps to 3 ps.
+The 108 energies outside their tolerance in the comparison of commit 73e77bb all belong to um_fa_gla_1's S (66 of them, at input slews of 0.6408 ns to 2.5074 ns, with reference values of 0.73 fJ to 1.50 fJ in size) and um_maj3_gla_1's X (42, at 2.5074 ns, 0.11 fJ to 0.57 fJ), as the 149 of commit 935e48f belonged to the same two outputs. These are small differences of large terms: the ganged stage of um_maj3_gla_1 draws about 35 uA at tt, so over an edge's window of 13 ns at 2.5 ns input slew the supply delivers about 0.54 pJ, and the energy of -0.145 fJ left after the static current and the load is three ten-thousandths of it. Its tolerance of 2.9 aJ asks the integral of the supply current to hold to five millionths, which the adaptive step does not reach at slow input edges (see "Time step" above). Those entries are listed as a miss in sign-off's pending list. The reference itself moved that energy by 0.14 aJ when that point's step was cut from 6.85 ps to 3 ps.
 
 Energy, capacitance and leakage
 -------------------------------

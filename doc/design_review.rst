@@ -134,7 +134,7 @@ Findings
      - Characterisation of ten cells overruns its budget.
      - major
      - The cost of a transient falls by at least a third, with every table held against a fine-step reference.
-     - The adaptive step of the document "Characterisation", section "Time step", and ``make compare-reference``, which holds every delay, slew, energy and capacitance of the four cells at tt and ss to a run with a step ten times finer than the fixed one (``make characterise-reference``). Its run at commit 935e48f (``runs/reference_comparison.txt``) found every delay, slew and capacitance within its tolerance and 149 small energies of the GLA cells at slow input edges outside it, by at most 0.035 fJ, which the miss rows reference_energy_fa_gla and reference_energy_maj3_gla list. The libraries of the fixed step had 260 delays and 3910 energies outside. Signoff's liberty and arcs checks judge the new libraries at both corners.
+     - The adaptive step of the document "Characterisation", section "Time step", and ``make compare-reference``, which holds every delay, slew, energy and capacitance of the four cells at tt and ss to a run with a step ten times finer than the fixed one (``make characterise-reference``). Its run at commit 935e48f found every delay, slew and capacitance within its tolerance and 149 small energies of the GLA cells at slow input edges outside it, by at most 0.035 fJ, and its run on the libraries of commit 73e77bb (``runs/reference_comparison.txt``) 108, by at most 0.032 fJ, which the miss rows reference_energy_fa_gla and reference_energy_maj3_gla list. The libraries of the fixed step had 260 delays and 3910 energies outside. Signoff's liberty and arcs checks judge the new libraries at both corners.
    * - R25
      - Mismatch was judged only at 25 C, where the margin is widest.
      - major
