@@ -27,6 +27,8 @@ The corners are read from the locked specification, so the characteriser and sig
      - 125 C
      - ``umpire_adders_ss_1p08V_125C``
 
+The ss library does not bound the delay of um_fa_gla_1 below 125 C: with slow devices at 1.08 V and -40 C its sum arcs are slower than the ss tables, and no library covers that temperature.
+
 Tables
 ------
 

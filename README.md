@@ -19,7 +19,7 @@ The machine must carry the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scrip
 
 | cell (each name links its datasheet) | function | state |
 |---|---|---|
-| [um_fa_gla_1](doc/cells/um_fa_gla_1.rst) | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; sized by its sizing loop on extracted netlists (`make size`, doc/gla_sizing.rst), in 50 sites, with INV_d's NMOS as two devices in series; the gla_levels bench finds every binding gla_ row met at tt and ss, at -40 C and 125 C, with the supply 5% low and high, and in mismatch at tt and, by the project's own rows, at ss at -40 C and 125 C; drawn clean at nineteen further sizes over the sizing loop's range (`make drc-cases`) |
+| [um_fa_gla_1](doc/cells/um_fa_gla_1.rst) | S = A ^ B ^ CI, CO = maj(A, B, CI) from a ganged node, the study's subject | drawn, LEF, Liberty at tt and ss (the ss library does not bound its delay at -40 C), Verilog with specify delays, routed in the tour block; sized by its sizing loop on extracted netlists (`make size`, doc/gla_sizing.rst), in 50 sites, with INV_d's NMOS as two devices in series; the gla_levels bench finds every binding gla_ row met at tt and ss, at -40 C and 125 C, with the supply 5% low and high, and in mismatch at tt and, by the project's own rows, at ss at -40 C and 125 C; drawn clean at nineteen further sizes over the sizing loop's range (`make drc-cases`) |
 | [um_fa_mirror_1](doc/cells/um_fa_mirror_1.rst) | S = A ^ B ^ CI, CO = maj(A, B, CI), the static 28-transistor mirror adder, sized for its carry | drawn in 17 sites, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; drawn clean at five further sizes of its width search (`make drc-cases`) |
 | [um_fa_hampel_1](doc/cells/um_fa_hampel_1.rst) | S = A ^ B ^ CI, CO = maj(A, B, CI), the static 28-transistor complementary adder that the paper compares with its own, sized for its carry | drawn in 19 sites, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; drawn clean at five further sizes of its width search (`make drc-cases`) |
 | [um_maj3_gla_1](doc/cells/um_maj3_gla_1.rst) | X = maj(A, B, C) from a ganged node | drawn, LEF, Liberty at tt and ss, Verilog with specify delays, routed in the tour block; the maj3_levels bench finds every maj3_gla_ row met |
