@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cdl, cells, characterise, fa_bit, lef, levels_table, liberty, rules, specification, template
+from . import cdl, cells, characterise, fa_bit, lef, levels_table, liberty, rules, sizing, specification, template
 from .liberty import LibertyError
 
 GENERATOR = "umpire-adders datasheet"
@@ -424,8 +424,7 @@ def spread(served, row):
         for name in lines[0]["figures"]:
             values = [line["figures"][name] for line in lines]
             figures[name] = sum(values) / len(values)
-        values = [line["figures"][row.figure] for line in lines]
-        deviation = (sum((v - figures[row.figure]) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+        deviation = sizing.sigma([line["figures"][row.figure] for line in lines])
         figures[row.figure] += 3 * deviation if row.side == "max" else -3 * deviation
         found.append({"process": process, "vdd": vdd, "temp": temp, "seed": None, "samples": len(lines),
                       "rows": lines[0]["rows"], "figures": figures})
@@ -713,7 +712,8 @@ def build_page(cell, root=rules.ROOT):
                 continue
             limit = ("≥ " if row.side == "min" else "≤ ") + f"{row.limit:g}"
             # a statistic over samples has no one level of Q or least margin to show beside it
-            levels = [f"{figures[f'q{k}_v']:.3f}" for k in range(len(cell.inputs) + 1)] + [f"{figures['margin_min_mv']:.1f}"]
+            levels = [f"{figures[f'q{k}_v']:.3f}" for k in range(len(cell.inputs) + 1)]
+            levels.append(f"{figures['margin_min_mv']:.1f}")
             rows.append([row.name[len(prefix):] + (" (stretch)" if row.stretch else ""), limit,
                          point_text(line, corners), f"{figures[row.figure]:.4g}"]
                         + ([""] * len(levels) if line.get("samples") else levels))
